@@ -1,0 +1,1 @@
+"""Measurement, table search and model code for ramvsum."""
