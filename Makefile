@@ -30,6 +30,15 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@test -s $@
 
+rtl: build/rtl/phase_table.vvp
+
+build/rtl/phase_table.vvp: rtl/phase_table.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+test: setup
+	$(PY) -m pytest -q tests
+
 # model header for block benches at one corner (plain ngspice runs outside signoff)
 build/header/%.spice: tools/header.py
 	@mkdir -p $(@D)
