@@ -1,18 +1,19 @@
-# ramvsum: netlists, benches and checks
-PDK_ROOT ?= /opt/pdk
+# ramvsum: netlists, logic, tests and sign-off
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
-TEMP ?= 27
+TEMP ?=
 
 CELLS := quad_rc vga sum_load buffer dac5 bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+# a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists rtl check test signoff states clean
+.PHONY: all setup netlists test check clean
 
-all: netlists rtl
+all: netlists
 
 setup: $(VENV)/.done
 
@@ -22,27 +23,23 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -m pip install --quiet -e ".[test]"
 	touch $@
 
-# xschem needs a writable ~/.xschem, which an empty HOME lacks
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@test -s $@
-
-rtl: build/rtl/phase_table.vvp
-
-build/rtl/phase_table.vvp: rtl/phase_table.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	@! grep -nE '\bnet[0-9]+\b' $@ || { echo "$@: a device pin reaches no label"; rm -f $@; exit 1; }
 
 test: setup
 	$(PY) -m pytest -q tests
 
-# model header for block benches at one corner (plain ngspice runs outside signoff)
-build/header/%.spice: tools/header.py
-	@mkdir -p $(@D)
-	$(PYTHON) tools/header.py $* > $@
+check: test netlists
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

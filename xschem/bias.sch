@@ -1,0 +1,101 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bias references: diode-connected, no loop} -400 -400 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -400 -340 0 0 {name=p1 lab=ibias}
+C {devices/ipin.sym} -400 -310 0 0 {name=p2 lab=idac}
+C {devices/opin.sym} -400 -280 0 0 {name=p3 lab=vbg}
+C {devices/opin.sym} -400 -250 0 0 {name=p4 lab=vbuf}
+C {devices/opin.sym} -400 -220 0 0 {name=p5 lab=iunit_i}
+C {devices/opin.sym} -400 -190 0 0 {name=p6 lab=iunit_q}
+C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -400 -130 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {one 2.5 um finger of the CS: 100 uA here gives 6 mA in 60 fingers} 40 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 -150 0 0 {name=R1 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 -180 0 0 {name=l5 lab=ibias}
+C {devices/lab_pin.sym} 200 -120 0 0 {name=l6 lab=vbg}
+C {devices/lab_pin.sym} 180 -150 0 0 {name=l7 lab=vss}
+T {about 10 kohm, no DC current: with C1 it keeps the bench source and wire pickup off vbg} 220 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 70 0 0 {name=l8 lab=vbg}
+C {devices/lab_pin.sym} 200 130 0 0 {name=l9 lab=vss}
+T {45 x 45 um, 4 pF: 17 ohm at 2.3 GHz, so the two gate resistors see a quiet vbg} 220 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l10 lab=pmir}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=ibias}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l12 lab=vss}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l13 lab=vss}
+T {copy of M1, 100 uA} 640 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -250 0 0 {name=M3 W=7 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -220 0 0 {name=l14 lab=pmir}
+C {devices/lab_pin.sym} 580 -250 0 0 {name=l15 lab=pmir}
+C {devices/lab_pin.sym} 620 -280 0 0 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} 620 -250 0 0 {name=l17 lab=vdd}
+T {lvt, 7/0.5 um: pmir sits at 0.9 V at tt, the drain voltage of M1, so M2 copies M1 without the short-channel error} 640 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=M4 W=7 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 -220 0 0 {name=l18 lab=vbuf}
+C {devices/lab_pin.sym} 880 -250 0 0 {name=l19 lab=pmir}
+C {devices/lab_pin.sym} 920 -280 0 0 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 920 -250 0 0 {name=l21 lab=vdd}
+T {1:1 with M3, and its drain sits near pmir as well} 940 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M5 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l22 lab=vbuf}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l23 lab=vbuf}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l25 lab=vss}
+T {one 2.5 um finger of the buffer source: 100 uA here gives 8 mA in 80 fingers} 940 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=C2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 70 0 0 {name=l26 lab=vbuf}
+C {devices/lab_pin.sym} 1100 130 0 0 {name=l27 lab=vss}
+T {same as C1} 1120 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 W=3 L=1.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l28 lab=idac}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l29 lab=idac}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l31 lab=vss}
+T {two 1.5/1.5 um units as in the DAC, 20 uA} 1540 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M7 W=3 L=1.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l32 lab=pdac}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l33 lab=idac}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l35 lab=vss}
+T {copy of M6} 1840 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -250 0 0 {name=M8 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -220 0 0 {name=l36 lab=pdac}
+C {devices/lab_pin.sym} 1780 -250 0 0 {name=l37 lab=pdac}
+C {devices/lab_pin.sym} 1820 -280 0 0 {name=l38 lab=vdd}
+C {devices/lab_pin.sym} 1820 -250 0 0 {name=l39 lab=vdd}
+T {two 4/1 um units, 20 uA} 1840 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -250 0 0 {name=M9 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -220 0 0 {name=l40 lab=iunit_i}
+C {devices/lab_pin.sym} 2080 -250 0 0 {name=l41 lab=pdac}
+C {devices/lab_pin.sym} 2120 -280 0 0 {name=l42 lab=vdd}
+C {devices/lab_pin.sym} 2120 -250 0 0 {name=l43 lab=vdd}
+T {one unit, 10 uA to dac5_i} 2140 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -250 0 0 {name=M10 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -220 0 0 {name=l44 lab=iunit_q}
+C {devices/lab_pin.sym} 2380 -250 0 0 {name=l45 lab=pdac}
+C {devices/lab_pin.sym} 2420 -280 0 0 {name=l46 lab=vdd}
+C {devices/lab_pin.sym} 2420 -250 0 0 {name=l47 lab=vdd}
+T {one unit, 10 uA to dac5_q} 2440 -240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 400 0 0 {name=Cw1 value=20f m=1}
+C {devices/lab_pin.sym} 200 370 0 0 {name=l48 lab=vbg}
+C {devices/lab_pin.sym} 200 430 0 0 {name=l49 lab=vss}
+C {devices/capa.sym} 300 400 0 0 {name=Cw2 value=20f m=1}
+C {devices/lab_pin.sym} 300 370 0 0 {name=l50 lab=vbuf}
+C {devices/lab_pin.sym} 300 430 0 0 {name=l51 lab=vss}
+C {devices/capa.sym} 400 400 0 0 {name=Cw3 value=20f m=1}
+C {devices/lab_pin.sym} 400 370 0 0 {name=l52 lab=iunit_i}
+C {devices/lab_pin.sym} 400 430 0 0 {name=l53 lab=vss}
+C {devices/capa.sym} 500 400 0 0 {name=Cw4 value=20f m=1}
+C {devices/lab_pin.sym} 500 370 0 0 {name=l54 lab=iunit_q}
+C {devices/lab_pin.sym} 500 430 0 0 {name=l55 lab=vss}
+T {wire estimates until drawn: vbg to both VGAs, vbuf to the buffer, unit currents to the DACs} 200 450 0 0 0.2 0.2 {}
