@@ -1,7 +1,6 @@
 import math
+import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,9 +9,6 @@ import pytest
 from ramvsum.measure import MeasurementError
 from ramvsum.ngspice import read_values, run_deck
 from ramvsum.noise import BOLTZMANN, T0, nf_db, noise_factor
-
-ROOT = Path(__file__).resolve().parents[1]
-
 
 def source_density(gain, r_source=50.0):
     return abs(gain) * math.sqrt(4 * BOLTZMANN * T0 * r_source)
@@ -39,10 +35,10 @@ def test_noise_factor_rejects_bad_input(onoise, gain):
 
 def test_matched_pad_reads_its_loss(tmp_path):
     """A 6 dB pad of the kit's res_high_po at T0 must show its own loss as NF."""
-    header = subprocess.run([sys.executable, str(ROOT / "tools/header.py"), "tt"],
-                            capture_output=True, text=True, check=True).stdout
-    (tmp_path / "header.spice").write_text(header)
-    shutil.copy(ROOT / "tests/cases/nf_pad.spice", tmp_path)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    assert kit.is_file(), f"{kit} is missing"
+    (tmp_path / "header.spice").write_text(f".lib {kit} tt\n")
+    shutil.copy(Path(__file__).resolve().parent / "cases/nf_pad.spice", tmp_path)
 
     log = run_deck("nf_pad.spice", tmp_path)
     assert "TEMP = 16.850000" in log
