@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists test check clean
+.PHONY: all setup netlists test check states clean
 
 all: netlists
 
@@ -40,6 +40,10 @@ check: test netlists
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# the 16 states at one corner: table search, refinement and confirmation on the whole circuit
+states: setup netlists
+	signoff sim signoff/ramvsum.toml states --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --samples 0
 
 clean:
 	rm -rf build

@@ -1,0 +1,104 @@
+"""The whole-circuit bench: ports, input coil, supply leads, references and code bits."""
+import math
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("quad_rc", "vga", "sum_load", "buffer", "dac5", "bias")
+LEVELS = ("spice/core.spice", "spice/ramvsum.spice")
+
+FREQUENCY = 2.3e9
+R_PORT = 50.0
+
+# input coil, off chip: resonates the network's capacitive input with its DC block
+L_COIL = 5.7e-9
+Q_COIL = 10.0
+
+# package: a bond wire on each supply pad, down-bonds on each ground pad
+L_VDD = 1e-9
+R_VDD = 0.1
+L_VSS = 0.25e-9
+R_VSS = 0.03
+
+I_BIAS = 100e-6
+I_DAC = 20e-6
+R_REFERENCE = 1e6
+R_BIT = 1e3
+BITS = 5
+
+
+def bit_names(prefix):
+    return [f"{prefix}{bit}" for bit in range(BITS - 1, -1, -1)]
+
+
+def word_levels(word, vdd):
+    """Bit voltages of a 5-bit word, MSB first."""
+    if not 0 <= word < 2 ** BITS:
+        raise ValueError(f"word {word} out of range")
+    return [vdd if (word >> bit) & 1 else 0.0 for bit in range(BITS - 1, -1, -1)]
+
+
+def includes(netlist=None, root=ROOT):
+    """The leaf cells (signoff's netlist, or the xschem netlists) and the SPICE levels above."""
+    if netlist:
+        lines = [f".include {netlist}"]
+    else:
+        lines = [f".include {root}/build/netlist/{cell}.spice" for cell in CELLS]
+    lines += [f".include {root}/{level}" for level in LEVELS]
+    return "\n".join(lines)
+
+
+def circuit(vdd, bits_from_sources=True, source="vs src 0 dc 0 ac 1"):
+    """Whole ramvsum between 50 ohm ports, fed through the package from one supply.
+
+    The code bits are DC sources behind 1 kohm when bits_from_sources is set; otherwise the
+    caller drives nodes wi4..wq0 itself.
+    """
+    r_coil = 2 * math.pi * FREQUENCY * L_COIL / Q_COIL
+    lines = [
+        "* ports and input coil",
+        source,
+        f"rsource src port {R_PORT} noisy=0",
+        f"lcoil port coil {L_COIL:.4g}",
+        f"rcoil coil rfin {r_coil:.4g}",
+        f"rload rfout 0 {R_PORT} noisy=0",
+        "* supplies through the package, the buffer on its own pads",
+        f"vsupply board 0 dc {vdd}",
+    ]
+    for pad in ("", "_buf"):
+        lines += [
+            f"lvdd{pad} board vdd{pad}_lead {L_VDD:.4g}",
+            f"rvdd{pad} vdd{pad}_lead vdd{pad} {R_VDD}",
+            f"lvss{pad} vss{pad}_lead 0 {L_VSS:.4g}",
+            f"rvss{pad} vss{pad} vss{pad}_lead {R_VSS}",
+        ]
+    lines += [
+        "* references drawn from the same supply",
+        f"ibias board ibias {I_BIAS:.4g}",
+        f"ribias board ibias {R_REFERENCE:.4g}",
+        f"idac board idac {I_DAC:.4g}",
+        f"ridac board idac {R_REFERENCE:.4g}",
+    ]
+    if bits_from_sources:
+        lines.append("* code bits, as a logic output would drive them")
+        for name in bit_names("wi") + bit_names("wq"):
+            lines.append(f"v{name} {name}_drive 0 dc 0")
+            lines.append(f"r{name} {name}_drive {name} {R_BIT:.4g}")
+    lines.append("xdut rfin rfout ibias idac " + " ".join(bit_names("wi") + bit_names("wq")) + " vdd vss vdd_buf vss_buf ramvsum")
+    return "\n".join(lines)
+
+
+def environment():
+    """Header, netlist, corner and run folder from signoff's environment, or None outside it."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        return None
+    return {
+        "header": header,
+        "netlist": netlist,
+        "corner": os.environ.get("SIGNOFF_CORNER", "?"),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "folder": Path(os.environ.get("SIGNOFF_DIR", ".")),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }

@@ -1,0 +1,151 @@
+"""The `states` bench: table search, refinement and confirmation in one ngspice session."""
+import sys
+
+import numpy as np
+
+from ramvsum import bench, measure, search
+from ramvsum.measure import MeasurementError
+from ramvsum.noise import nf_db
+from ramvsum.session import Session
+
+NOISE_STATE = 8
+BAND = (2.2e9, 2.4e9, 11)
+
+
+class Whole:
+    """The whole circuit loaded in one session, driven word pair by word pair."""
+
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = vdd
+        self.runs = 0
+
+    def set_words(self, pair):
+        for prefix, word in zip(("wi", "wq"), pair):
+            for name, level in zip(bench.bit_names(prefix), bench.word_levels(word, self.vdd)):
+                self.session.alter(f"v{name}", level)
+
+    def s21(self, pair):
+        self.set_words(pair)
+        self.session.command(f"ac lin 1 {bench.FREQUENCY:.6g} {bench.FREQUENCY:.6g}")
+        value = 2 * self.session.value("rfout")
+        self.session.destroy()
+        self.runs += 1
+        return complex(value)
+
+    def band(self, pair):
+        """S21 at 2.3 GHz and S11 over the band."""
+        self.set_words(pair)
+        start, stop, points = BAND
+        self.session.command(f"ac lin {points} {start:.6g} {stop:.6g}")
+        frequency = np.real(self.session.vector("frequency"))
+        s21 = 2 * self.session.vector("rfout")
+        s11 = 2 * self.session.vector("port") - 1
+        self.session.destroy()
+        centre = np.argmin(np.abs(frequency - bench.FREQUENCY))
+        if abs(frequency[centre] - bench.FREQUENCY) > 1e3:
+            raise MeasurementError("the band sweep misses 2.3 GHz")
+        self.runs += 1
+        return frequency, complex(s21[centre]), s11
+
+    def noise(self, pair):
+        self.set_words(pair)
+        f = f"{bench.FREQUENCY:.6g}"
+        self.session.command(f"ac lin 1 {f} {f}")
+        gain = 2 * self.session.value("rfout") / 2
+        self.session.command(f"noise v(rfout) vs lin 1 {f} {f}")
+        self.session.command("setplot noise1")
+        onoise = self.session.value("onoise_spectrum")
+        self.session.destroy()
+        return nf_db(abs(onoise), abs(gain), bench.R_PORT)
+
+
+def deck(header, netlist, vdd, root=bench.ROOT):
+    return "\n".join(["* ramvsum states bench", f".include {header}", bench.includes(netlist, root),
+                      bench.circuit(vdd), ".end"])
+
+
+def search_and_confirm(whole, out=print):
+    """Sweep, predict, pick, refine, confirm; returns the figures and the per-state record."""
+    s21_i = np.array([whole.s21((word, 0)) for word in range(search.WORDS)])
+    s21_q = np.array([s21_i[0]] + [whole.s21((0, word)) for word in range(1, search.WORDS)])
+    predicted = search.predict(s21_i, s21_q)
+    pairs, reference, amplitude = search.initial_table(predicted)
+
+    measured = {(0, 0): s21_i[0]}
+    for pair in pairs:
+        for key in search.neighbourhood(pair):
+            if key not in measured:
+                measured[key] = whole.s21(key)
+    final = search.refined_table(pairs, measured, reference, amplitude)
+
+    s21 = []
+    s11 = []
+    for pair in final:
+        frequency, centre, reflection = whole.band(pair)
+        s21.append(centre)
+        s11.append(reflection)
+    s21 = np.array(s21)
+    phases = np.degrees(np.angle(s21))
+    gains = 20 * np.log10(np.abs(s21))
+    figures = {
+        "phase": measure.phase_rms_deg(phases),
+        "amp": measure.amp_rms_db(gains),
+        "gain": measure.gain_min_db(gains),
+        "s11": measure.s11_max_db(frequency, np.array(s11)),
+        "nf": whole.noise(final[NOISE_STATE]),
+        "span": search.span_deg(s21_i[-1], s21_q[-1]),
+        "iso_i": 20 * np.log10(abs(s21_i[-1]) / abs(s21_i[0])),
+        "iso_q": 20 * np.log10(abs(s21_q[-1]) / abs(s21_q[0])),
+    }
+    errors = measure.phase_errors_deg(phases)
+    predicted_s21 = np.array([predicted[pair] for pair in final])
+    predicted_phase = measure.phase_errors_deg(np.degrees(np.angle(predicted_s21))) + search.STEP_DEG * np.arange(16)
+    record = []
+    for state, pair in enumerate(final):
+        record.append((state, pair, gains[state], phases[state] - phases[0], errors[state],
+                       predicted_phase[state], 20 * np.log10(abs(predicted_s21[state]))))
+    return figures, record, final
+
+
+def report(figures, record, label, out=print):
+    out(f"states at {label}: word pairs, confirmed S21 at 2.3 GHz, and the swept prediction")
+    out(" state   wi  wq   gain dB  phase deg  error deg  predicted deg  predicted dB")
+    for state, (wi, wq), gain, phase, error, predicted_phase, predicted_gain in record:
+        out(f"  {state:4d}  {wi:3d} {wq:3d}  {gain:8.2f}  {phase:9.2f}  {error:9.2f}  {predicted_phase:13.2f}  {predicted_gain:12.2f}")
+    phase, amp, gain, s11 = figures["phase"], figures["amp"], figures["gain"], figures["s11"]
+    out(f"worst phase error: state {phase.state} ({phase.worst:+.2f} deg) at {label}")
+    out(f"worst amplitude error: state {amp.state} ({amp.worst:+.2f} dB) at {label}")
+    out(f"least gain: state {gain.state} at {label}")
+    out(f"worst S11: state {s11.state} at {s11.frequency / 1e9:.2f} GHz at {label}")
+    out(f"phase_rms_deg = {phase.value:.4f}")
+    out(f"amp_rms_db = {amp.value:.4f}")
+    out(f"gain_min_db = {gain.value:.4f}")
+    out(f"s11_max_db = {s11.value:.4f}")
+    out(f"nf_db = {figures['nf']:.4f}")
+    out(f"iq_span_deg = {figures['span']:.3f}")
+    out(f"iso_i_db = {figures['iso_i']:.2f}")
+    out(f"iso_q_db = {figures['iso_q']:.2f}")
+
+
+def main():
+    signoff = bench.environment()
+    if signoff is None:
+        print("states runs under signoff: make states CORNER=tt", file=sys.stderr)
+        return 2
+    label = signoff["corner"] + (f" sample {signoff['seed']}" if signoff["seed"] else "")
+    try:
+        session = Session(log_path=signoff["folder"] / "ngspice.log")
+        session.load(deck(signoff["header"], signoff["netlist"], signoff["vdd"]))
+        whole = Whole(session, signoff["vdd"])
+        figures, record, _ = search_and_confirm(whole)
+    except MeasurementError as error:
+        print(f"states failed at {label}: {error}", file=sys.stderr)
+        return 1
+    report(figures, record, label)
+    print(f"{whole.runs} whole-circuit analyses in one session")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,55 @@
+import numpy as np
+import pytest
+
+from ramvsum import search
+from ramvsum.measure import MeasurementError
+
+
+def sweeps(leak=0.01):
+    words = np.arange(search.WORDS) / (search.WORDS - 1)
+    s21_i = leak + words * np.exp(-1j * np.pi / 4)
+    s21_q = leak + words * np.exp(1j * np.pi / 4)
+    return s21_i, s21_q
+
+
+def test_prediction_adds_both_vectors():
+    s21_i, s21_q = sweeps()
+    predicted = search.predict(s21_i, s21_q)
+    assert predicted[31, 31] == pytest.approx(s21_i[31] + s21_q[31] - s21_i[0])
+    assert predicted[0, 0] == pytest.approx(s21_i[0])
+
+
+def test_span_sign_follows_q_leading():
+    assert search.span_deg(np.exp(-1j * np.pi / 4), np.exp(1j * np.pi / 4)) == pytest.approx(90)
+    assert search.span_deg(np.exp(1j * np.pi / 4), np.exp(-1j * np.pi / 4)) == pytest.approx(-90)
+    assert search.span_deg(1, np.exp(1j * np.pi / 4)) == pytest.approx(45)
+
+
+def test_table_on_ideal_vectors_is_on_the_grid():
+    s21_i, s21_q = sweeps(leak=0)
+    s21_i[0] = s21_q[0] = 1e-6
+    pairs, _, _ = search.initial_table(search.predict(s21_i, s21_q))
+    values = np.array([search.predict(s21_i, s21_q)[pair] for pair in pairs])
+    phases = np.degrees(np.angle(values))
+    errors = np.angle(np.exp(1j * np.radians(phases - phases[0]))) * 180 / np.pi - 6 * np.arange(16)
+    assert np.sqrt(np.mean(errors ** 2)) < 1.5
+    assert pairs[0][1] <= 1 and pairs[-1][0] <= 1
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "disagree"])
+def test_prediction_rejects_bad_sweeps(bad):
+    s21_i, s21_q = sweeps()
+    if bad == "short":
+        s21_i = s21_i[:20]
+    elif bad == "nan":
+        s21_q[5] = np.nan
+    else:
+        s21_q[0] = 0.5
+    with pytest.raises(MeasurementError):
+        search.predict(s21_i, s21_q)
+
+
+def test_refinement_needs_every_neighbour():
+    pairs = [(5, 5)] * 16
+    with pytest.raises(MeasurementError):
+        search.refined_table(pairs, {(5, 5): 1.0}, 0.0, 1.0)
