@@ -11,9 +11,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists test check states clean
+.PHONY: all setup netlists rtl test check states clean
 
-all: netlists
+all: netlists rtl
 
 setup: $(VENV)/.done
 
@@ -31,10 +31,16 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@
 	@! grep -nE '\bnet[0-9]+\b' $@ || { echo "$@: a device pin reaches no label"; rm -f $@; exit 1; }
 
+rtl: build/rtl/phase_table.vvp
+
+build/rtl/phase_table.vvp: rtl/phase_table.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
 test: setup
 	$(PY) -m pytest -q tests
 
-check: test netlists
+check: test netlists rtl
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

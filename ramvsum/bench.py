@@ -11,7 +11,7 @@ FREQUENCY = 2.3e9
 R_PORT = 50.0
 
 # input coil, off chip: resonates the network's capacitive input with its DC block
-L_COIL = 5.7e-9
+L_COIL = 5.0e-9
 Q_COIL = 10.0
 
 # package: a bond wire on each supply pad, down-bonds on each ground pad

@@ -20,6 +20,9 @@ FAILURES = [
     re.compile(r"simulation\(s\) aborted"),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"\bmeas\b.*\bfailed!"),
+    # d_cosim runs on with its outputs stuck at 0 when the simulator cannot open the module
+    re.compile(r"unable to open", re.IGNORECASE),
+    re.compile(r"mismatched xspice", re.IGNORECASE),
 ]
 
 

@@ -14,11 +14,11 @@ C {devices/opin.sym} -400 -190 0 0 {name=p6 lab=iunit_q}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -130 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=bdrain}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {one 2.5 um finger of the CS: 100 uA here gives 6 mA in 60 fingers} 40 10 0 0 0.2 0.2 {}
+T {one 2.5 um finger, the unit of the VGA CS (60x, 6 mA) and the buffer source (80x, 8 mA)} 40 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -150 0 0 {name=R1 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -180 0 0 {name=l5 lab=ibias}
 C {devices/lab_pin.sym} 200 -120 0 0 {name=l6 lab=vbg}
@@ -28,30 +28,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=45 L
 C {devices/lab_pin.sym} 200 70 0 0 {name=l8 lab=vbg}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l9 lab=vss}
 T {45 x 45 um, 4 pF: 17 ohm at 2.3 GHz, so the two gate resistors see a quiet vbg} 220 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l10 lab=pmir}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=ibias}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l12 lab=vss}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l13 lab=vss}
-T {copy of M1, 100 uA} 640 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -250 0 0 {name=M3 W=7 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -220 0 0 {name=l14 lab=pmir}
-C {devices/lab_pin.sym} 580 -250 0 0 {name=l15 lab=pmir}
-C {devices/lab_pin.sym} 620 -280 0 0 {name=l16 lab=vdd}
-C {devices/lab_pin.sym} 620 -250 0 0 {name=l17 lab=vdd}
-T {lvt, 7/0.5 um: pmir sits at 0.9 V at tt, the drain voltage of M1, so M2 copies M1 without the short-channel error} 640 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=M4 W=7 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 -220 0 0 {name=l18 lab=vbuf}
-C {devices/lab_pin.sym} 880 -250 0 0 {name=l19 lab=pmir}
-C {devices/lab_pin.sym} 920 -280 0 0 {name=l20 lab=vdd}
-C {devices/lab_pin.sym} 920 -250 0 0 {name=l21 lab=vdd}
-T {1:1 with M3, and its drain sits near pmir as well} 940 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M5 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l22 lab=vbuf}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l23 lab=vbuf}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l24 lab=vss}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l25 lab=vss}
-T {one 2.5 um finger of the buffer source: 100 uA here gives 8 mA in 80 fingers} 940 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -150 0 0 {name=R2 W=1.41 L=13 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -180 0 0 {name=l10 lab=ibias}
+C {devices/lab_pin.sym} 0 -120 0 0 {name=l11 lab=bdrain}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l12 lab=vss}
+T {drain resistor, 3 kohm: drops 0.3 V so M1 sits at the 0.6 V drain of its copies, which at L = 0.15 um would run 10 percent low against a plain diode} 20 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -150 0 0 {name=R3 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -180 0 0 {name=l13 lab=ibias}
+C {devices/lab_pin.sym} 900 -120 0 0 {name=l14 lab=vbuf}
+C {devices/lab_pin.sym} 880 -150 0 0 {name=l15 lab=vss}
+T {about 10 kohm, no DC current: the buffer source shares the M1 gate, filtered apart from vbg} 920 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=C2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 70 0 0 {name=l26 lab=vbuf}
 C {devices/lab_pin.sym} 1100 130 0 0 {name=l27 lab=vss}

@@ -32,7 +32,7 @@ C {sky130_fd_pr/res_high_po.sym} 160 -100 0 0 {name=R6 W=5.73 L=4 model=res_high
 C {devices/lab_pin.sym} 160 -130 0 0 {name=lp6 lab=vdd}
 C {devices/lab_pin.sym} 160 -70 0 0 {name=lm6 lab=sum}
 C {devices/lab_pin.sym} 140 -100 0 0 {name=lb6 lab=vss}
-T {six 300 ohm bars in parallel, 50 ohm: gm R near 2 at 6 mA, and the summed 5 to 8 mA leaves sum near 1.45 V} -160 -160 0 0 0.2 0.2 {}
+T {six 300 ohm bars in parallel, 50 ohm: gm R near 2 at 6 mA. The full 12 mA of word pair (31,31) still leaves every steering device 0.2 V out of triode at ss_hot} -160 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=l2 lab=vss}
@@ -117,8 +117,8 @@ C {devices/lab_pin.sym} 1340 -70 0 0 {name=l2_26 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -100 0 0 {name=C127 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -130 0 0 {name=l1_27 lab=vdd}
 C {devices/lab_pin.sym} 1380 -70 0 0 {name=l2_27 lab=vss}
-T {50 pF vdd decoupling: 1.4 ohm at 2.3 GHz, so the steered and dumped RF currents close their loop on chip and not through the supply lead} 320 -100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 -100 0 0 {name=Cw1 value=40f m=1}
+T {28 plates, 51 pF of vdd decoupling: 1.5 ohm at 2.3 GHz with the leads, so the steered and dumped RF currents close their loop on chip and not through the supply lead. It must stay under 0.25 ohm series resistance, because a resistive supply vector pulls both ends of the phase span in. By hand: each plate is fed from one edge on 0.047 ohm/sq metal3 below and metal4 above, 0.016 ohm a side, 1 mohm for all 28; via3 at 1 um pitch, about 840 per plate at 3.4 ohm, 0.2 mohm for all; array straps of metal4 (vdd) and metal3 (vss), 128 um wide over the 224 um of a 7 x 4 array, fed from one end, 0.027 ohm each; metal4 and metal5 in parallel, 50 um wide and 100 um long, to the VGAs and their CS sources, 0.035 ohm each side. About 0.13 ohm in all} 320 -100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 -100 0 0 {name=Cw1 value=60f m=1}
 C {devices/lab_pin.sym} 600 -130 0 0 {name=l3 lab=sum}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l4 lab=vss}
-T {wire estimate until drawn: sum bus to both VGAs and the buffer} 600 -30 0 0 0.2 0.2 {}
+T {wire estimate until drawn: sum bus to both VGAs and the buffer, 40 fF, and the six bars' poly over field oxide, 20 fF} 600 -30 0 0 0.2 0.2 {}

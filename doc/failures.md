@@ -1,0 +1,59 @@
+# Design failures
+
+Each entry is a failure met while building ramvsum, with its cause and the fix that is in the design now.
+
+## Circuits
+
+**Follower oscillated near 11 GHz in transient.** The whole circuit with the package leads rang at 10.9 to 11.2 GHz
+(35 mV peak to peak at rfout, word pair (0, 0), tt) in bursts that never died out, while every .ac figure looked
+normal. The follower is loaded by its source capacitance and its gate return runs through the core's decoupling and both
+ground leads, which makes a Colpitts oscillator: the real part of the impedance at rfout and at vdd_buf was negative from
+9 to 11 GHz. The transient showed it first as a time step of a fraction of a picosecond. Fix: a 100 ohm gate stopper
+(three res_high_po bars) in `buffer`. The ring then decays below 1 mV within 50 ns of the operating point.
+
+**Buffer current collapsed at the largest summed current.** With a standard-Vt follower, `src` sat at 0.33 V at word
+pair (31, 31), and the 0.15 um current source fell to 6.2 mA at tt and 4.7 mA at ss_cold. Fix: a low-Vt follower of
+250 um, which lifts `src` by about 0.2 V (7.6 mA at tt, 6.8 mA at ss_cold).
+
+**Follower gain short of its budget.** The follower and current source output conductance (about 7 mS) and the `src`
+capacitance loaded the 50 ohm port, giving -3.8 to -4.1 dB at tt. Fix: the wider low-Vt follower (-3.13 dB); its input
+capacitance stays small because its body follows its source.
+
+**Bias copies 7 to 12 percent low.** A plain diode-connected 0.15 um reference sat at Vds = 0.9 V while its copies in the
+VGAs and the buffer sit at 0.55 to 0.85 V, so the VGAs ran at 5.27 mA and the buffer at 7.45 mA. Fix: a 3 kohm drain
+resistor puts the reference diode at about 0.6 V, and vbg and vbuf are both taken from its gate (5.94 mA per VGA).
+
+**Wrong sizing rule in quad_rc.** The RC shunt capacitor had been sized as 1/(2 pi f R) less the VGA input load. With
+equal loads on both outputs the ratio of the two outputs is exactly j omega R C, so the loads drop out, and the rule left
+the gates 0.18 dB apart. Fix: C from R alone (0.004 dB).
+
+**Gate level 0.8 dB under budget.** The 0.25 pF VGA input added to both shunt paths and the 1.8 pF coupling capacitor
+lost 1.1 dB, so each gate saw -3.3 dB against -2.5. Fix: 112 ohm branch resistors, a 4.1 pF coupling capacitor and a
+5.0 nH input coil (-2.42 dB at tt).
+
+**I-Q angle moved 0.68 degree over the word pairs.** With both VGAs on, `sum` returns through the on steering device's
+output conductance and the CS device's Cgd into each gate. Fix so far: steering pair L of 0.25 um and the larger coupling
+capacitor (0.41 degree at tt). A longer L lowers word-0 isolation, because the leak at word 0 is the off device's
+capacitance. The remaining move is listed as open.
+
+**Unconnected second VGA in a block bench.** In a first dac5 bench the Q VGA output went to a node of its own, so only one
+VGA reached `sum`. The transient showed it because the amplitude before the code step was nearly zero. Fix: both outputs
+on `sum`.
+
+## Benches and tools
+
+**Models fail outside the session's start-up.** A deck run with plain `ngspice -b` stopped with "Pclm is not positive"
+on devices with nf > 1. The kit's model cards need `set ngbehavior=hsa` (and `set ng_nomodcheck`) before the netlist is
+read. Fix: the transient bench writes both into its run folder's `.spiceinit`.
+
+**No time-step bound once the carrier starts.** ngspice's maximum step defaults to the print step, so a transient that
+must resolve a 2.3 GHz carrier after a 12 us serial write either crawls through the write or undersamples the carrier.
+Fix: the carrier phase is bounded by the edges of an unconnected pulse source that starts with the carrier.
+
+**Lost results between analyses.** Vectors made with `let` inside an analysis plot vanish at the next analysis or at
+`destroy all`. Fix: result vectors are made in the const plot before the loop.
+
+**Trapezoidal run stopped with "timestep too small".** A settling transient with the maximum step equal to the print step
+failed. Fix: print step 4.35 ps and maximum step 5 ps.
+
+**`noisy=0` before the value.** ngspice rejects `R a b noisy=0 50` with "unknown parameter (50)": the value comes first.
