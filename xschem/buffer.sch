@@ -98,4 +98,16 @@ C {sky130_fd_pr/res_high_po.sym} -180 -100 0 0 {name=R12 W=5.73 L=4 model=res_hi
 C {devices/lab_pin.sym} -180 -130 0 0 {name=ls2 lab=sum}
 C {devices/lab_pin.sym} -180 -70 0 0 {name=lg2 lab=gate_stop}
 C {devices/lab_pin.sym} -200 -100 0 0 {name=lb2 lab=vss}
-T {gate stopper, three 300 ohm bars as in sum_load, 100 ohm: without it the follower, loaded by its source capacitance and fed through the package leads, oscillated near 11 GHz in transient. It costs 0.1 dB at 2.3 GHz against the 0.12 pF input} -320 -40 0 0 0.2 0.2 {}
+T {gate stopper, six 300 ohm bars as in sum_load, 50 ohm: without it the follower, loaded by its source capacitance and fed through the package leads, oscillated near 11 GHz in transient. 100 ohm also held it but added 1 dB of NF at ss_hot} -320 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -420 -200 0 0 {name=R13 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -420 -230 0 0 {name=ls3 lab=sum}
+C {devices/lab_pin.sym} -420 -170 0 0 {name=lg3 lab=gate_stop}
+C {devices/lab_pin.sym} -440 -200 0 0 {name=lb3 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -360 -200 0 0 {name=R14 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -360 -230 0 0 {name=ls4 lab=sum}
+C {devices/lab_pin.sym} -360 -170 0 0 {name=lg4 lab=gate_stop}
+C {devices/lab_pin.sym} -380 -200 0 0 {name=lb4 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 -200 0 0 {name=R15 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -300 -230 0 0 {name=ls5 lab=sum}
+C {devices/lab_pin.sym} -300 -170 0 0 {name=lg5 lab=gate_stop}
+C {devices/lab_pin.sym} -320 -200 0 0 {name=lb5 lab=vss}

@@ -8,8 +8,9 @@ Each entry is a failure met while building ramvsum, with its cause and the fix t
 (35 mV peak to peak at rfout, word pair (0, 0), tt) in bursts that never died out, while every .ac figure looked
 normal. The follower is loaded by its source capacitance and its gate return runs through the core's decoupling and both
 ground leads, which makes a Colpitts oscillator: the real part of the impedance at rfout and at vdd_buf was negative from
-9 to 11 GHz. The transient showed it first as a time step of a fraction of a picosecond. Fix: a 100 ohm gate stopper
-(three res_high_po bars) in `buffer`. The ring then decays below 1 mV within 50 ns of the operating point.
+9 to 11 GHz. The transient showed it first as a time step of a fraction of a picosecond. Fix: a 50 ohm gate stopper
+(six res_high_po bars) in `buffer`. The ring then decays below 1 mV within 50 ns of the operating point at tt and at
+ff_cold. A first 100 ohm stopper held the ring too, but its noise raised NF at ss_hot to 16.10 dB, over the limit.
 
 **Buffer current collapsed at the largest summed current.** With a standard-Vt follower, `src` sat at 0.33 V at word
 pair (31, 31), and the 0.15 um current source fell to 6.2 mA at tt and 4.7 mA at ss_cold. Fix: a low-Vt follower of
