@@ -105,4 +105,5 @@ Severity is high where a binding row would fail, medium where a budget would be 
        the leads, oscillated near 11 GHz in transient while every .ac figure looked normal.
      - high
      - A 50 ohm gate stopper in the buffer (100 ohm raised NF at ss_hot over its limit).
-     - ``tran`` (its amplitude check against .ac gain and the time it takes); found by simulation, not by the review.
+     - Transient runs of the whole circuit at tt and ff_cold outside CI; the ``power`` bench's transient in CI. Found
+       by simulation, not by the review.

@@ -41,7 +41,18 @@ capacitance. The remaining move is listed as open.
 VGA reached `sum`. The transient showed it because the amplitude before the code step was nearly zero. Fix: both outputs
 on `sum`.
 
+**Muted state rings in transient.** At word pair (0, 0), the state that reset leaves, a transient of the whole
+circuit with the package leads never settles: every die node, rfin and the code-bit inputs included, moves 5 to 30 mV
+together against the board, and the time step stays near 1 ps (35,000 points in 100 ns at tt, against 3,000 at word
+pair (16, 16)). An .ac scan of the real part of the node impedances from 1 to 300 GHz showed no negative resistance at
+that pair. An estimated 0.5 pF of pad capacitance to the board halved the motion and the step count but did not remove
+it, and was not kept. This is open, and it is what keeps the transient bench with the logic in the loop from finishing.
+
 ## Benches and tools
+
+**d_cosim tightens the time step.** With any XSPICE device in the circuit, ngspice prints "Reducing trtol to 1 for
+xspice 'A' devices", and `.option trtol=7` does not undo it. Any lightly damped ring then costs about seven times as
+many steps.
 
 **Models fail outside the session's start-up.** A deck run with plain `ngspice -b` stopped with "Pclm is not positive"
 on devices with nf > 1. The kit's model cards need `set ngbehavior=hsa` (and `set ng_nomodcheck`) before the netlist is
