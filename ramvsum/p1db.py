@@ -9,8 +9,11 @@ from ramvsum.measure import MeasurementError
 from ramvsum.session import Session
 
 STATE = 8
-LEVELS_DBM = np.arange(-30.0, 6.01, 2.0)
-SETTLE_CYCLES = 60
+# The die's supply ring, a few mV at rfout, moves the 2.3 GHz bin by 0.6 dB at -30 dBm, so the sweep starts where
+# the carrier is well above it; the small-signal level must then agree with the .ac gain of the same pair.
+LEVELS_DBM = np.arange(-20.0, 6.01, 2.0)
+AC_AGREEMENT_DB = 0.5
+SETTLE_CYCLES = 20
 WINDOW_CYCLES = 16
 POINTS_PER_CYCLE = 64
 
@@ -45,7 +48,8 @@ def sweep(session, out=print):
         out(f"  pin {level:6.1f} dBm   pout {pout[-1]:7.2f} dBm   gain {pout[-1] - level:6.2f} dB")
         if len(pin) > 3 and (pout[0] - pin[0]) - (pout[-1] - level) > 1.5:
             break
-    return measure.p1db_in_dbm(np.array(pin), np.array(pout))
+    gains = np.array(pout) - np.array(pin)
+    return measure.p1db_in_dbm(np.array(pin), np.array(pout)), float(gains[:2].mean())
 
 
 def main():
@@ -66,8 +70,13 @@ def main():
         _, _, table = states.search_and_confirm(whole)
         pair = table[STATE]
         print(f"state {STATE} at {label}: words {pair[0]} and {pair[1]}, from this bench's own search")
+        ac_gain = 20 * np.log10(abs(whole.s21(pair)))
         whole.set_words(pair)
-        p1db = sweep(session)
+        p1db, small_signal = sweep(session)
+        print(f"small-signal gain {small_signal:.2f} dB in transient, {ac_gain:.2f} dB in .ac")
+        if abs(small_signal - ac_gain) > AC_AGREEMENT_DB:
+            raise MeasurementError(f"transient small-signal gain {small_signal:.2f} dB is more than "
+                                   f"{AC_AGREEMENT_DB} dB from the .ac gain {ac_gain:.2f} dB")
     except MeasurementError as error:
         print(f"p1db failed at {label}: {error}", file=sys.stderr)
         return 1

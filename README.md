@@ -36,7 +36,7 @@ to the buffer.
 | gain, least state | >= -8 dB | -2.39 dB | ff_cold |
 | S11, 2.2 to 2.4 GHz, worst state | <= -8 dB | -16.0 dB | ss_hot |
 | NF at state 8 | <= 16 dB | 15.7 dB | ss_hot |
-| input P1dB, state 8 | >= -8 dBm | not measured yet | |
+| input P1dB, state 8 | >= -8 dBm | -1.16 dBm (`signoff sim ... p1db --corner tt`, same commit) | tt |
 | supply power | <= 50 mW | 39.0 mW (`signoff sim ... power --corner tt`, same commit) | tt |
 | main function, transient with the logic in the loop | <= 3 deg | not measured yet (see `signoff/pending`) | |
 | model against transistors | <= 1.5 deg | model not built yet | |

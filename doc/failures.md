@@ -48,11 +48,12 @@ pair (16, 16)). An .ac scan of the real part of the node impedances from 1 to 30
 that pair. An estimated 0.5 pF of pad capacitance to the board halved the motion and the step count but did not remove
 it, and was not kept. This is open, and it is what keeps the transient bench with the logic in the loop from finishing.
 
-**Gain steps down at small input levels.** The compression bench's transient at state 8 (tt) gives -0.12 dB at -30
-to -26 dBm input and -0.85 dB from -22 dBm on, flat until compression begins near -6 dBm, while .ac gives about
-+0.2 dB at that state. Settling 60 carrier cycles in place of 12 changed nothing, so it is no start-up transient. A
-linear circuit cannot do this, and we suspect a weakly damped mode that the carrier sustains once it is large enough,
-like the ring of the muted state. Open: the compression row is not wired until it is understood.
+**Compression sweep misread at small input levels.** The compression bench's transient at state 8 (tt) gave -0.12 dB
+at -30 to -26 dBm input and -0.85 dB from -22 dBm on, while .ac gives -0.73 dB for that pair. Settling 60 carrier
+cycles in place of 12 changed nothing. The low levels were the wrong ones: the die's supply ring (see the muted state
+above), a few mV at rfout, falls partly into the 2.3 GHz bin and moves a 6 mV carrier by 0.6 dB. Fix: the sweep starts
+at -20 dBm, and the bench fails unless its small-signal gain is within 0.5 dB of the .ac gain of the same pair
+(0.14 dB at tt). The ring itself is still open.
 
 ## Benches and tools
 
