@@ -90,7 +90,7 @@ Severity is high where a binding row would fail, medium where a budget would be 
      - The buffer has its own pads, vdd_buf and vss_buf, and its own decoupling.
      - ``states`` with separate buffer leads; ``output`` prints the die supply impedance.
    * - 13
-     - Damping the lead resonance with MOS channel resistance makes the supply vector resistive, which pulls both ends
+     - Damping the bond-wire resonance with MOS channel resistance makes the supply vector resistive, which pulls both ends
        of the span in (81 degrees at tt).
      - medium
      - MIM decoupling only, series resistance under 0.25 ohm by hand calculation beside the devices.

@@ -25,8 +25,9 @@ lies between them and the table absorbs the amplitude balance of the network.
 
 Schematic (estimated wire loads), with each supply pad fed through its bond wire (vdd and vdd_buf 1 nH and 0.1 ohm,
 vss and vss_buf 0.25 nH and 0.03 ohm). The table is searched again at each corner and each mismatch sample.
-Figures are from `signoff run signoff/ramvsum.toml` in a clean clone of the commit that added the 50 ohm gate stopper
-to the buffer.
+The specification rows below were printed by `signoff run signoff/ramvsum.toml` in a clean clone of the commit that
+added the 50 ohm gate stopper to the buffer; power and compression were printed by `signoff sim` at tt on the same
+circuit, two commits later.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -36,8 +37,8 @@ to the buffer.
 | gain, least state | >= -8 dB | -2.39 dB | ff_cold |
 | S11, 2.2 to 2.4 GHz, worst state | <= -8 dB | -16.0 dB | ss_hot |
 | NF at state 8 | <= 16 dB | 15.7 dB | ss_hot |
-| input P1dB, state 8 | >= -8 dBm | -1.16 dBm (`signoff sim ... p1db --corner tt`, same commit) | tt |
-| supply power | <= 50 mW | 39.0 mW (`signoff sim ... power --corner tt`, same commit) | tt |
+| input P1dB, state 8 | >= -8 dBm | -1.16 dBm (`signoff sim ... p1db --corner tt`) | tt |
+| supply power | <= 50 mW | 39.0 mW (`signoff sim ... power --corner tt`) | tt |
 | main function, transient with the logic in the loop | <= 3 deg | not measured yet (see `signoff/pending`) | |
 | model against transistors | <= 1.5 deg | model not built yet | |
 
