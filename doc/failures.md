@@ -41,19 +41,23 @@ capacitance. The remaining move is listed as open.
 VGA reached `sum`. The transient showed it because the amplitude before the code step was nearly zero. Fix: both outputs
 on `sum`.
 
-**Muted state rings in transient.** At word pair (0, 0), the state that reset leaves, a transient of the whole
-circuit with the package leads never settles: every die node, rfin and the code-bit inputs included, moves 5 to 30 mV
-together against the board, and the time step stays near 1 ps (35,000 points in 100 ns at tt, against 3,000 at word
-pair (16, 16)). An .ac scan of the real part of the node impedances from 1 to 300 GHz showed no negative resistance at
-that pair. An estimated 0.5 pF of pad capacitance to the board halved the motion and the step count but did not remove
-it, and was not kept. This is open, and it is what keeps the transient bench with the logic in the loop from finishing.
+**The whole die chattered against the board in transient.** At word pair (0, 0), the state that reset leaves, and
+intermittently at every other pair, a transient of the whole circuit with the package leads never settled: every die
+node, rfin and the code-bit inputs included, jumped 5 to 30 mV together against the board from one time point to the
+next, and the time step stayed near 1 ps (35,000 points in 100 ns at tt). An .ac scan of the real part of the impedance at
+the supply and RF pads and at `sum`, from 1 GHz to 10 THz, showed no negative resistance, and the jumps kept their size with reltol 1e-4, Gear
+integration or a damped trapezoidal rule, so it was not a circuit oscillation. Taking elements out one at a time
+(5 ns runs at tt) found it: with the kit's pw2dn diode (the follower's p-well to deep n-well junction in `buffer`)
+replaced by a capacitor of the same 0.39 pF, the transient is quiet at (0, 0), (16, 16) and (31, 0), with 200 ps steps.
+The kit's ps2dn diode beside it is harmless. Fix: the junction is a capacitor whose value is the kit's own area and
+sidewall terms at 0.7 V reverse bias, with the corner's sw_pw_dnw_cj; its leakage (under 1 pA) is left out.
 
 **Compression sweep misread at small input levels.** The compression bench's transient at state 8 (tt) gave -0.12 dB
 at -30 to -26 dBm input and -0.85 dB from -22 dBm on, while .ac gives -0.73 dB for that pair. Settling 60 carrier
-cycles in place of 12 changed nothing. The low levels were the wrong ones: the die's supply ring (see the muted state
+cycles in place of 12 changed nothing. The low levels were the wrong ones: the die's chatter (see the entry
 above), a few mV at rfout, falls partly into the 2.3 GHz bin and moves a 6 mV carrier by 0.6 dB. Fix: the sweep starts
 at -20 dBm, and the bench fails unless its small-signal gain is within 0.5 dB of the .ac gain of the same pair
-(0.14 dB at tt). The ring itself is still open.
+(0.14 dB at tt). The chatter itself is fixed since.
 
 ## Benches and tools
 
