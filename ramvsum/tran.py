@@ -24,8 +24,10 @@ SETTLE = 50e-9
 WINDOW = CYCLES / bench.FREQUENCY
 STEP = SETTLE + WINDOW
 CARRIER_LEAD = 20e-9
-# time-step clock: 20 breakpoints a carrier cycle, and none before the carrier starts
-TICKS_PER_CYCLE = 20
+# time-step bound once the carrier runs: a sine at three times the carrier across 1 pF, whose charge the
+# truncation-error control must follow (about 8 ps steps, 17 ps at most, against the 27 ps that the
+# window's DFT allows); a pulse clock would cut the step tenfold after each of its breakpoints
+TICK_HARMONIC = 3
 
 
 def search(signoff):
@@ -58,8 +60,6 @@ def timeline(pairs, vdd):
 
 def deck(signoff, plan):
     vdd = signoff["vdd"]
-    period = 1 / bench.FREQUENCY
-    tick = period / TICKS_PER_CYCLE
     serial = plan["serial"]
     lines = ["* ramvsum tran bench", f".include {signoff['header']}", bench.includes(signoff["netlist"]),
              f".include {COSIM}",
@@ -79,9 +79,10 @@ def deck(signoff, plan):
     for name in ["rst_n", "sclk", "cs_n", "mosi"] + [f"code{bit}" for bit in range(4)]:
         lines.append(f"r{name} {name}_drive {name} 50")
     lines += [
-        "* no circuit: its edges bound the time step once the carrier runs",
-        f"vtick tick 0 pulse(0 1 {plan['carrier']:.6e} {tick:.4e} {tick:.4e} {tick:.4e} {4 * tick:.4e})",
-        "rtick tick 0 1k",
+        "* no circuit: it only bounds the time step once the carrier runs",
+        f"vtick tick 0 dc 0 sin(0 1 {TICK_HARMONIC * bench.FREQUENCY:.6g} {plan['carrier']:.6e} 0 0)",
+        "rtick tick tick_c 1",
+        "ctick tick_c 0 1p",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -102,7 +103,18 @@ def measure_run(folder, plan, pairs, gains_db, vdd):
     readback = [(word >> 5, word & 31) for word in words]
     figure = measure.check_tran(readback, pairs, plan["windows"], gains_db, time=time, output=vectors["v(rfout)"],
                                 frequency=bench.FREQUENCY, incident_amplitude=EMF / 2)
-    return figure, readback
+    return figure, readback, time, vectors["v(rfout)"]
+
+
+def print_states(plan, pairs, gains_db, time, output):
+    """Each state's transient gain and phase error beside its .ac gain (the run check_tran has passed)."""
+    phasors = [measure.dft_phasor(time, output, bench.FREQUENCY, start, cycles) for start, cycles in plan["windows"]]
+    phases = np.degrees(np.angle(phasors))
+    errors = measure.phase_errors_deg(phases)
+    print("state  wi/wq   tran gain dB   .ac gain dB   phase error deg")
+    for state, ((wi, wq), phasor, error) in enumerate(zip(pairs, phasors, errors)):
+        gain = 20 * np.log10(abs(phasor) / (EMF / 2))
+        print(f"{state:5d}  {wi:2d}/{wq:<2d}  {gain:12.2f}  {gains_db[state]:12.2f}  {error:+15.2f}")
 
 
 def main():
@@ -126,13 +138,13 @@ def main():
         plan = timeline(pairs, signoff["vdd"])
         (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
         run_text(deck(signoff, plan), folder, "tran.spice", outputs=["tran.txt"])
-        figure, readback = measure_run(folder, plan, pairs, gains_db, signoff["vdd"])
+        figure, readback, time, output = measure_run(folder, plan, pairs, gains_db, signoff["vdd"])
     except MeasurementError as error:
         print(f"tran failed at {label}: {error}", file=sys.stderr)
         return 1
 
     print(f"tran at {label}: 16 entries written and read back over the serial port, code stepped 0..15")
-    print(f"table: {' '.join(f'{wi}/{wq}' for wi, wq in pairs)}")
+    print_states(plan, pairs, gains_db, time, output)
     print(f"worst phase error: state {figure.state} ({figure.worst:+.2f} deg) at {label}")
     print(f"phase_rms_deg = {figure.value:.4f}")
     return 0

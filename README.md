@@ -39,7 +39,7 @@ circuit, two commits later.
 | NF at state 8 | <= 16 dB | 15.7 dB | ss_hot |
 | input P1dB, state 8 | >= -8 dBm | -1.16 dBm (`signoff sim ... p1db --corner tt`) | tt |
 | supply power | <= 50 mW | 39.0 mW (`signoff sim ... power --corner tt`) | tt |
-| main function, transient with the logic in the loop | <= 3 deg | not measured yet (see `signoff/pending`) | |
+| main function, transient with the logic in the loop | <= 3 deg | 1.12 deg at tt; 1.48 deg worst (`signoff sim ... tran` at each corner) | ff_cold |
 | model against transistors | <= 1.5 deg | model not built yet | |
 
 What is not met or not built stands in `signoff/pending`, which CI prints. The design's failures and their fixes are in
