@@ -102,8 +102,10 @@ Severity is high where a binding row would fail, medium where a budget would be 
      - Every whole-circuit row at ss_cold and ss_hot.
    * - 15
      - With the package leads in place, the follower, loaded by its source capacitance and with its gate return through
-       the leads, oscillated near 11 GHz in transient while every .ac figure looked normal.
+       the leads, oscillated near 11 GHz in transient while every .ac row looked normal.
      - high
      - A 50 ohm gate stopper in the buffer (100 ohm raised NF at ss_hot over its limit).
-     - Transient runs of the whole circuit at tt and ff_cold outside CI; the ``power`` bench's transient in CI. Found
-       by simulation, not by the review.
+     - Real part of the impedance at ``rfout`` and ``sum`` by .ac at word pair (0, 0), tt, 1 GHz to 10 THz, outside
+       CI: positive everywhere with the stopper, down to -4 ohm at ``rfout`` (15 to 19 GHz) and -10 ohm at ``sum``
+       (21 to 24 GHz) without it. In CI, the whole-circuit transients of ``power``, ``p1db`` and ``tran``. Found by
+       simulation, not by the review.

@@ -25,21 +25,21 @@ lies between them and the table absorbs the amplitude balance of the network.
 
 Schematic (estimated wire loads), with each supply pad fed through its bond wire (vdd and vdd_buf 1 nH and 0.1 ohm,
 vss and vss_buf 0.25 nH and 0.03 ohm). The table is searched again at each corner and each mismatch sample.
-The specification rows below were printed by `signoff run signoff/ramvsum.toml` in a clean clone of the commit that
-added the 50 ohm gate stopper to the buffer; power and compression were printed by `signoff sim` at tt on the same
-circuit, two commits later.
+Every figure below was printed by `signoff run signoff/ramvsum.toml` in the CI run (`.ci/run`, 408 s) on a clean clone
+of the commit that wired the transient bench (6f8925f).
 
 | row | limit | worst | where |
 |---|---|---|---|
-| RMS phase error | <= 3 deg (1.5 stretch) | 1.36 deg | ff_cold |
-| RMS phase error, 10 mismatch samples | <= 3 deg (1.5 stretch) | 1.15 deg | tt sample 10 |
-| RMS amplitude error | <= 0.5 dB (0.2 stretch) | 0.134 dB | ss_hot |
-| gain, least state | >= -8 dB | -2.39 dB | ff_cold |
+| RMS phase error | <= 3 deg (1.5 stretch) | 1.48 deg | ff_cold |
+| RMS phase error, 10 mismatch samples | <= 3 deg (1.5 stretch) | 1.17 deg | tt sample 9 |
+| RMS amplitude error | <= 0.5 dB (0.2 stretch) | 0.130 dB | tt |
+| gain, least state | >= -8 dB | -1.75 dB | ss_hot |
 | S11, 2.2 to 2.4 GHz, worst state | <= -8 dB | -16.0 dB | ss_hot |
-| NF at state 8 | <= 16 dB | 15.7 dB | ss_hot |
-| input P1dB, state 8 | >= -8 dBm | -1.16 dBm (`signoff sim ... p1db --corner tt`) | tt |
-| supply power | <= 50 mW | 39.0 mW (`signoff sim ... power --corner tt`) | tt |
-| main function, transient with the logic in the loop | <= 3 deg | 1.12 deg at tt; 1.48 deg worst (`signoff sim ... tran` at each corner) | ff_cold |
+| NF at state 8 | <= 16 dB | 15.4 dB | ss_hot |
+| input P1dB, state 8 | >= -8 dBm | -1.62 dBm | tt |
+| supply power | <= 50 mW | 39.4 mW | tt |
+| main function at typical: transient, table written and read back over the serial port, code stepped with the carrier | <= 3 deg | 1.12 deg | tt |
+| main function at every corner | <= 3 deg | 1.48 deg | ff_cold |
 | model against transistors | <= 1.5 deg | model not built yet | |
 
 What is not met or not built stands in `signoff/pending`, which CI prints. The design's failures and their fixes are in
@@ -70,6 +70,24 @@ neighbourhood, and the 16 pairs are then confirmed (.ac at 2.3 GHz, S11 from 2.2
 bench prints each state's gain, phase, error and prediction, the worst state, the I-Q span and each VGA's word-0
 isolation.
 
+## The transient bench
+
+`ramvsum/tran.py` searches the table at the corner in force, then runs one ngspice transient of the whole circuit with
+`rtl/phase_table.sv` in the loop (Icarus through d_cosim): reset for 30 ns, 16 writes and 16 reads over the serial port
+at a 50 MHz clock with the carrier off (11.3 us), then a -30 dBm carrier at 2.3 GHz while the code steps 0 to 15, each
+state held 60 ns (50 ns to settle, then a 23-cycle window). It prints each state's gain and phase error beside its .ac
+gain, and exits non-zero, printing no figure, unless every entry reads back as written, every window is whole with a
+finite phase, and each state's gain is within 3 dB of its .ac gain.
+
+## Planted faults
+
+Each `[[fault]]` in `signoff/ramvsum.toml` is a patch that `signoff run` applies to a copy of the project; the check
+passes only if a row that passes on the design fails on the copy.
+
+| patch | slip | caught by |
+|---|---|---|
+| `tests/faults/vga_q_on_i_output.patch` | the Q VGA wired to the network's I output in `spice/core.spice` | row `phase_rms` (49 deg at tt by `signoff sim ... states` on a patched copy) |
+
 ## Layout of the repository
 
 | folder | contents |
@@ -80,4 +98,4 @@ isolation.
 | `benches/blocks/` | block benches, each cell loaded by its real neighbours; the phase table's d_cosim bench |
 | `ramvsum/` | measurement code, table search and the command benches |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code; `tests/cases/` holds the decks they run |
+| `tests/` | tests of the measurement code; `tests/cases/` holds the decks they run, `tests/faults/` the planted faults |

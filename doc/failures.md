@@ -11,6 +11,9 @@ ground leads, which makes a Colpitts oscillator: the real part of the impedance 
 9 to 11 GHz. The transient showed it first as a time step of a fraction of a picosecond. Fix: a 50 ohm gate stopper
 (six res_high_po bars) in `buffer`. The ring then decays below 1 mV within 50 ns of the operating point at tt and at
 ff_cold. A first 100 ohm stopper held the ring too, but its noise raised NF at ss_hot to 16.10 dB, over the limit.
+Checked again once the junction model below was mended, since that transient may also have held its chatter: without
+the stopper, .ac at word pair (0, 0) and tt still gives -4 ohm at rfout from 15 to 19 GHz and -10 ohm at `sum` from
+21 to 24 GHz, and with it both stay positive, so the stopper stays.
 
 **Buffer current collapsed at the largest summed current.** With a standard-Vt follower, `src` sat at 0.33 V at word
 pair (31, 31), and the 0.15 um current source fell to 6.2 mA at tt and 4.7 mA at ss_cold. Fix: a low-Vt follower of
