@@ -20,19 +20,22 @@ Severity is high where a binding row would fail, medium where a budget would be 
      - high
      - Every shunt and DC return of quad_rc goes to vss. Each VGA gate is biased from vbg through its own coupling
        capacitor and resistor.
-     - ``states`` prints the I-Q span at every corner and sample; ``frontend`` prints the angle at the gates.
+     - ``states`` prints the I-Q span at every corner and sample: 86.7 degrees (ff_cold) to 87.5 degrees (ss_cold) in the
+       clean-clone CI run of commit 76b8114; ``frontend`` prints the angle at the gates.
    * - 2
      - NF was budgeted at 12 dB with two dominant terms. Five terms are comparable (network floor about 8.4 dB, CS
        devices, steering pairs near balance, summer load, follower), giving up to 16.8 dB.
      - high
      - 6 mA per VGA; NF budgeted at ss_hot with every term.
-     - Row ``nf`` at every corner; the matched-pad known-answer test in ``tests/test_noise.py``.
+     - Row ``nf`` at every corner, 15.36 dB at ss_hot in the clean-clone CI run of commit 76b8114; the matched-pad known-answer test in
+       ``tests/test_noise.py`` (its deck run outside pytest at tt: NF 6.021 dB for a loss of 6.021 dB).
    * - 3
      - A symmetric DAC that just steers 90 percent at word 31 leaves 10 percent at word 0. State 0 moves toward Q and
        state 15 toward I, span 77 degrees.
      - medium
      - One end target: word 0 at least 40 dB under full scale, with six always-on units on the sp side.
-     - ``states`` prints each VGA's word-0 isolation; ``dac5`` prints isolation and steering.
+     - ``states`` prints each VGA's word-0 isolation: 20.7 dB (Q, ff_cold) to 26.8 dB in the clean-clone CI run of commit 76b8114, short of 40 dB
+       and on the open list; ``dac5`` prints isolation and steering (44 dB at tt).
    * - 4
      - A worst-step-error row passes a dead shifter (every step 0, error exactly 6), and a cut-short run gives NaN
        phases that a maximum skips.
@@ -76,7 +79,8 @@ Severity is high where a binding row would fail, medium where a budget would be 
        impedance.
      - high
      - About 50 pF of decoupling in sum_load; every whole-circuit bench feeds each pad through its bond wire.
-     - ``states`` with 1 nH and 0.25 nH leads: span 86.9 degrees and RMS phase error 1.07 degrees at tt, 1.36 degrees at ff_cold.
+     - ``states`` with 1 nH and 0.25 nH leads, clean-clone CI run of commit 76b8114: span 86.95 degrees and RMS phase error 1.12 degrees at tt,
+       1.48 degrees at ff_cold.
    * - 11
      - A model built from ideal-supply block benches misses the supply vector that ``states`` sees, 2.3 degrees on
        state 11.

@@ -74,7 +74,12 @@ read. Fix: the transient bench writes both into its run folder's `.spiceinit`.
 
 **No time-step bound once the carrier starts.** ngspice's maximum step defaults to the print step, so a transient that
 must resolve a 2.3 GHz carrier after a 12 us serial write either crawls through the write or undersamples the carrier.
-Fix: the carrier phase is bounded by the edges of an unconnected pulse source that starts with the carrier.
+A first bound, an unconnected pulse source with an edge every 22 ps, made it worse: ngspice cuts the step to a tenth
+of the gap after each breakpoint, so the carrier phase ran at 4 ps steps (30,000 points in 150 ns at tt) and the
+bench did not finish in 5 minutes. Left alone, the truncation-error control took 27 to 36 ps steps, too sparse for
+the window's DFT (27 ps at most). Fix: a sine at three times the carrier, starting with it, across 1 ohm and 1 pF in
+a circuit of its own; following its charge holds the step near 8 ps (17 ps at most), and the whole bench runs in
+4 minutes at tt.
 
 **Lost results between analyses.** Vectors made with `let` inside an analysis plot vanish at the next analysis or at
 `destroy all`. Fix: result vectors are made in the const plot before the loop.
