@@ -94,11 +94,14 @@ def environment():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         return None
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    seed = os.environ.get("SIGNOFF_SEED", "")
     return {
         "header": header,
         "netlist": netlist,
-        "corner": os.environ.get("SIGNOFF_CORNER", "?"),
+        "corner": corner,
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "folder": Path(os.environ.get("SIGNOFF_DIR", ".")),
-        "seed": os.environ.get("SIGNOFF_SEED", ""),
+        "seed": seed,
+        "label": corner + (f" sample {seed}" if seed else ""),
     }

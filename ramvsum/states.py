@@ -133,7 +133,7 @@ def main():
     if signoff is None:
         print("states runs under signoff: make states CORNER=tt", file=sys.stderr)
         return 2
-    label = signoff["corner"] + (f" sample {signoff['seed']}" if signoff["seed"] else "")
+    label = signoff["label"]
     try:
         session = Session(log_path=signoff["folder"] / "ngspice.log")
         session.load(deck(signoff["header"], signoff["netlist"], signoff["vdd"]))

@@ -123,7 +123,7 @@ def main():
         print("tran runs under signoff: signoff sim signoff/ramvsum.toml tran --corner tt", file=sys.stderr)
         return 2
     folder = Path(signoff["folder"])
-    label = signoff["corner"] + (f" sample {signoff['seed']}" if signoff["seed"] else "")
+    label = signoff["label"]
     if not MODULE.is_file():
         print(f"{MODULE} is missing: make rtl", file=sys.stderr)
         return 1
