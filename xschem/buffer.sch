@@ -33,7 +33,7 @@ T {11 kohm and 1.8 pF, 8 MHz: the gate is held to this cell's own vss, so the ou
 C {devices/capa.sym} 200 -100 0 0 {name=Cj1 value="'1200e-12 * sw_pw_dnw_cj * pow(1 + 0.7 / 0.58758, -0.33982) + 140 * 3.743e-16 * pow(1 + 0.7 / 0.5348, -0.23357)'" m=1}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=l14 lab=src}
 C {devices/lab_pin.sym} 200 -130 0 0 {name=l15 lab=vdd}
-T {isolated p-well to deep n-well junction of M1, about 46 x 26 um (1200 um2, 140 um edge), deep n-well at vdd: its capacitance at the 0.7 V reverse bias, 0.39 pF at tt, from the kit's own p-well to deep n-well junction terms (area with the corner's sw_pw_dnw_cj, and sidewall). A capacitor and not the kit's pw2dn diode: that diode instance made every transient of the whole circuit chatter by 20 to 30 mV at sub-picosecond steps (failure notes)} 220 -110 0 0 0.2 0.2 {}
+T {isolated p-well to deep n-well junction of M1, about 46 x 26 um (1200 um2, 140 um edge), deep n-well at vdd: its capacitance at 0.7 V reverse bias, 0.39 pF at tt; the operating points give 0.79 V (word pair 0, 0) to 1.33 V (31, 31) at tt, so this is the larger end of its range, from the kit's own p-well to deep n-well junction terms (area with the corner's sw_pw_dnw_cj, and sidewall). A capacitor and not the kit's pw2dn diode: that diode instance made every transient of the whole circuit chatter by 20 to 30 mV at sub-picosecond steps (failure notes)} 220 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 200 -200 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=1600 perim=164 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l17 lab=vdd}
