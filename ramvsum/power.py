@@ -5,11 +5,12 @@ from pathlib import Path
 import numpy as np
 
 from ramvsum import bench
-from ramvsum.measure import MeasurementError
+from ramvsum.measure import MeasurementError, worst
 from ramvsum.session import Session
 
-# mid-scale words; the steering keeps each VGA's current the same for every word
-WORDS = (16, 16)
+# the steering keeps each VGA's current the same for every word, but the buffer's is not: it follows the
+# level of sum, highest at word pair (0, 0) and lowest at (31, 31); the row takes the largest of the three
+WORD_PAIRS = ((0, 0), (16, 16), (31, 31))
 SETTLE = 200e-9
 WINDOW = 100e-9
 
@@ -43,16 +44,22 @@ def main():
     try:
         session = Session(log_path=Path(folder) / "ngspice.log")
         session.load(deck)
-        for prefix, word in zip(("wi", "wq"), WORDS):
-            for name, level in zip(bench.bit_names(prefix), bench.word_levels(word, vdd)):
-                session.alter(f"v{name}", level)
         stop = SETTLE + WINDOW
-        session.command(f"tran 0.5n {stop:.6g}")
-        power = supply_power_mw(session.vector("time"), session.vector("vsupply#branch"), vdd, SETTLE, stop)
+        powers = {}
+        for pair in WORD_PAIRS:
+            for prefix, word in zip(("wi", "wq"), pair):
+                for name, level in zip(bench.bit_names(prefix), bench.word_levels(word, vdd)):
+                    session.alter(f"v{name}", level)
+            session.command(f"tran 0.5n {stop:.6g}")
+            powers[pair] = supply_power_mw(session.vector("time"), session.vector("vsupply#branch"), vdd, SETTLE, stop)
+        pair, power = worst(powers, "max")
     except MeasurementError as error:
         print(f"power failed at {label}: {error}", file=sys.stderr)
         return 1
-    print(f"supply power at {label}, words {WORDS[0]} and {WORDS[1]}, references included, logic not included")
+    print(f"supply power at {label}, references included, logic not included")
+    for each, value in powers.items():
+        print(f"word pair {each[0]:2d}/{each[1]:<2d}  {value:8.3f} mW")
+    print(f"largest at word pair {pair[0]}/{pair[1]}")
     print(f"pdc_mw = {power:.3f}")
     return 0
 

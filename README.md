@@ -37,7 +37,7 @@ of the commit that wired the transient bench (6f8925f).
 | S11, 2.2 to 2.4 GHz, worst state | <= -8 dB | -16.0 dB | ss_hot |
 | NF at state 8 | <= 16 dB | 15.4 dB | ss_hot |
 | input P1dB, state 8 | >= -8 dBm | -1.62 dBm | tt |
-| supply power | <= 50 mW | 39.4 mW | tt |
+| supply power, largest of word pairs (0, 0), (16, 16), (31, 31) | <= 50 mW | 42.2 mW at (0, 0) (`signoff sim ... power --corner tt`, the commit after) | tt |
 | main function at typical: transient, table written and read back over the serial port, code stepped with the carrier | <= 3 deg | 1.12 deg | tt |
 | main function at every corner | <= 3 deg | 1.48 deg | ff_cold |
 | model against transistors | <= 1.5 deg | model not built yet | |

@@ -64,6 +64,11 @@ at -20 dBm, and the bench fails unless its small-signal gain is within 0.5 dB of
 
 ## Benches and tools
 
+**Supply power taken at one word pair.** The power bench ran at word pair (16, 16) alone, on the ground that the
+steering keeps each VGA's current fixed. The buffer's current is not: it follows the level of `sum`. At tt the
+pairs give 42.2 mW at (0, 0), 39.4 mW at (16, 16) and 37.4 mW at (31, 31). Fix: the bench runs all three and the
+row takes the largest, naming its pair.
+
 **d_cosim tightens the time step.** With any XSPICE device in the circuit, ngspice prints "Reducing trtol to 1 for
 xspice 'A' devices", and `.option trtol=7` does not undo it. Any lightly damped ring then costs about seven times as
 many steps.
