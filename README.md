@@ -25,7 +25,7 @@ lies between them and the table absorbs the amplitude balance of the network.
 
 Schematic (estimated wire loads), with each supply pad fed through its bond wire (vdd and vdd_buf 1 nH and 0.1 ohm,
 vss and vss_buf 0.25 nH and 0.03 ohm). The table is searched again at each corner and each mismatch sample.
-Every figure below was printed by `signoff run signoff/ramvsum.toml` in the CI run (`.ci/run`, 408 s) on a clean clone
+Every figure below but the supply power was printed by `signoff run signoff/ramvsum.toml` in the CI run (`.ci/run`, 408 s) on a clean clone
 of the commit that wired the transient bench (6f8925f).
 
 | row | limit | worst | where |
@@ -37,7 +37,7 @@ of the commit that wired the transient bench (6f8925f).
 | S11, 2.2 to 2.4 GHz, worst state | <= -8 dB | -16.0 dB | ss_hot |
 | NF at state 8 | <= 16 dB | 15.4 dB | ss_hot |
 | input P1dB, state 8 | >= -8 dBm | -1.62 dBm | tt |
-| supply power, largest of word pairs (0, 0), (16, 16), (31, 31) | <= 50 mW | 42.2 mW at (0, 0) (`signoff sim ... power --corner tt`, the commit after) | tt |
+| supply power, largest of word pairs (0, 0), (16, 16), (31, 31) | <= 50 mW | 42.2 mW at (0, 0) (`signoff sim ... power --corner tt` on the commit that made the bench take three pairs) | tt |
 | main function at typical: transient, table written and read back over the serial port, code stepped with the carrier | <= 3 deg | 1.12 deg | tt |
 | main function at every corner | <= 3 deg | 1.48 deg | ff_cold |
 | model against transistors | <= 1.5 deg | model not built yet | |
