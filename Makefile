@@ -4,8 +4,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 TEMP ?=
+VDD ?=
 
-CELLS := quad_rc vga sum_load buffer dac5 bias
+CELLS := quad_rc vga sum_load dump_decap buffer dac5 bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
@@ -47,9 +48,10 @@ check: test netlists rtl
 	  signoff run $$config || exit 1; \
 	done
 
-# the 16 states at one corner: table search, refinement and confirmation on the whole circuit
+# the 16 states at one corner: a locked corner's name, or a process (tt, ss, ff) with TEMP and VDD
 states: setup netlists
-	signoff sim signoff/ramvsum.toml states --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --samples 0
+	$(PY) -m ramvsum.at_corner states "$(CORNER)" "$(TEMP)" "$(VDD)"
 
 clean:
 	rm -rf build
+

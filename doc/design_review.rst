@@ -113,3 +113,143 @@ Severity is high where a binding row would fail, medium where a budget would be 
        CI: positive everywhere with the stopper, down to -4 ohm at ``rfout`` (15 to 19 GHz) and -10 ohm at ``sum``
        (21 to 24 GHz) without it. In CI, the whole-circuit transients of ``power``, ``p1db`` and ``tran``. Found by
        simulation, not by the review.
+
+Third review: the first whole circuit on the schematic
+-------------------------------------------------------
+
+The first whole circuit was read again from its netlists and from its runs at the corners and at the crossings
+that the ranges allow, and one reviewer who had no part in the changes worked the next steps by hand. Figures marked
+"before" are from the clean-clone CI run of commit 3997436; the others are named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Slow devices with low passives (ss, 85 C, 1.71 V, res and cap low) missed NF (18.6 dB against 16) and nearly
+       missed gain (-7.73 dB against -8), with a span of 84.9 degrees and states 14 and 15 on one pair.
+     - high
+     - The case is a corner of its own, ss_hot_lowrc. Most of the lost gain was the die's ground bounce (finding 25
+       below): with the network on its own ground pad the least gain there is -4.03 dB and NF 16.34 dB. The rest of
+       the NF margin is listed in ``doc/failures.md`` with its attempts.
+     - Every row at ss_hot_lowrc in CI; ``nf`` stands in ``signoff/pending`` while it misses.
+   * - 17
+     - The I-Q span was 86.7 to 87.5 degrees before, so state 15 was 2 to 5 degrees short.
+     - high
+     - The dumps on a pad of their own with 58 pF of their own decoupling, and the input network on its own ground
+       pad (findings 25 and 26).
+     - Project row ``iq_span`` (at least 89 degrees) at every corner, with the planted fault
+       ``tests/faults/network_return_on_vss.patch``.
+   * - 18
+     - Mismatch ran at tt only. At ss_hot_lowrc one sample of ten gave 1.96 degrees before.
+     - medium
+     - The mismatch rows run 10 samples at every corner.
+     - ``phase_rms_mismatch`` at five corners in CI.
+   * - 19
+     - The extracted core adds capacitance at both gates, at ``sum`` and at rfin, and NF at ss_hot had 0.64 dB of
+       margin on the schematic.
+     - medium
+     - Design target of 1 dB of NF margin at every corner on the schematic, with the MIM plate capacitances in the wire
+       estimates.
+     - ``nf`` at every corner; on the extracted core once it is drawn.
+   * - 20
+     - The planted fault is a patch of the ``xvga_q`` line of ``spice/core.spice``, which the supply change rewrites.
+     - high
+     - The patch is regenerated with the change. Once the core is drawn, circuit faults aim at what stays schematic.
+     - The faults check in CI.
+   * - 21
+     - An undecoupled dump pad returns the dumped current through the vss down-bonds and turns the middle states while
+       span and RMS look fine.
+     - high
+     - The dump pad has 58 pF of its own decoupling. ``states`` prints ``mid_offset_deg``, state 8 against the
+       superposition of its two single-VGA sweeps (finding 28).
+     - ``states`` at every corner; the model row once the model is built.
+   * - 22
+     - Once the core is drawn the model's block benches have no cells of their own to run.
+     - medium
+     - The model will be built from port runs of the extracted core.
+     - ``model_agreement`` (open).
+   * - 23
+     - Magic gives a MIM about 5 percent of its value to the substrate: about 190 fF on each network output and 170 fF
+       at rfin, 0.7 to 0.9 dB of NF.
+     - medium
+     - The schematic wire estimates carry each MIM's plate capacitance, and quad_rc is sized with it.
+     - ``nf`` at every corner on the schematic.
+   * - 24
+     - The core's own row (S11 through the coil) cannot see a gate asymmetry of 20 fF, which costs 0.7 degree.
+     - low
+     - The cover is the whole-circuit rows on the extracted core and an own check of the extracted capacitances.
+     - With the drawn core.
+
+Review of the supply and ground change
+--------------------------------------
+
+Two reviewers who had no part in the change read the specification, the locked limits and the changed plan, one
+before the runs below and one after, and worked it by hand. Their faults, kept after checking them against the runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The first plan's cause did not fit its own trial: by hand the shared vdd gave about 90 degrees of span, not the
+       measured 87. Shorting one lead at a time at tt found the cause: with the dump pad decoupled the span was 87.5
+       degrees and the isolation 31 dB; with the core vss down-bond shorted 89.9 degrees and 40.7 dB. The network
+       returned the RF input current to the core vss, whose down-bond then bounced the whole die (19 mV for a 1 V
+       source) against board ground, and the follower copies ``sum`` against board ground.
+     - high
+     - The network's shunt elements and DC returns go to a ground pad of their own, vss_in (0.25 nH, 0.03 ohm). Span
+       90.0 to 91.1 degrees at the five corners.
+     - Row ``iq_span``; fault ``network_return_on_vss.patch`` (span 87.6 degrees at tt).
+   * - 26
+     - With 29 pF on the dump pad about a fifth of the dumped current still returned through the vss down-bond: by hand
+       -36 dB of word-0 isolation; run: 35.9 dB at ff_cold.
+     - medium
+     - 32 plates, 58 pF, on the dump pad. Isolation 34.0 dB (ss_hot_lowrc, where ``dac5`` alone gives 35.8 dB) to
+       44.1 dB (ss_hot).
+     - Row ``word0_isolation`` (at least 33 dB) at every corner; fault ``dump_on_vdd.patch`` (27.2 dB at tt).
+   * - 27
+     - A model built from blocks on ideal supplies misses the span (91.3 degrees at tt against 89.9 with ideal leads),
+       1.4 degrees at state 15 alone, and has no term for the state-dependent currents in the shared pads.
+     - high
+     - The model takes each VGA's response from the whole circuit with its leads, the word-0 vector and a measured
+       cross term.
+     - ``model_agreement`` (open).
+   * - 28
+     - A phase against the bisector of the two single-VGA vectors reads the word-0 leak (0.4 to 0.7 degree) and the
+       word rounding (up to 0.9 degree) on a circuit that superposes exactly.
+     - medium
+     - ``mid_offset_deg`` is state 8 against the superposition S(wi, 0) + S(0, wq) - S(0, 0) of its own pair.
+     - ``tests/test_search.py``.
+   * - 29
+     - Undoing either half of the change passes every binding row: the span falls to 87.5 degrees (RMS 0.6 degree)
+       and the isolation to 27 dB.
+     - medium
+     - The project rows ``iq_span`` and ``word0_isolation`` and two planted faults.
+     - The faults check in CI.
+   * - 30
+     - A word change now moves DC current between the vdd and vdd_dump pads, which ring at 0.62 and 0.87 GHz with a
+       Q near 20 and fall below 0.1 mV per mA after about 30 ns.
+     - low
+     - ``tran`` holds each state 60 ns and starts its window 50 ns after the step.
+     - ``main_typical`` and ``main_corners``.
+   * - 31
+     - The network's resistor bodies on vss_in would not match a drawn core, whose substrate is one node tied to the
+       core vss.
+     - low
+     - The bodies go to the core vss and only the terminals to vss_in (quad_rc's ``sub`` pin).
+     - LVS of the drawn core.
+
+The reviewers found no fault in the DC drops per pad, the steering headroom on the dump pad, the noise of the new
+leads (0.003 dB), the supply power, mismatch, S11 with the input's down-bond (at most 0.036 of reflection) and the
+lead resonances (0.62, 0.87 and 1.36 GHz, outside the band).

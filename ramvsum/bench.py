@@ -4,7 +4,7 @@ import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("quad_rc", "vga", "sum_load", "buffer", "dac5", "bias")
+CELLS = ("quad_rc", "vga", "sum_load", "dump_decap", "buffer", "dac5", "bias")
 LEVELS = ("spice/core.spice", "spice/ramvsum.spice")
 
 FREQUENCY = 2.3e9
@@ -19,6 +19,9 @@ L_VDD = 1e-9
 R_VDD = 0.1
 L_VSS = 0.25e-9
 R_VSS = 0.03
+# the core's supply, the buffer's and the dumped current's; the core's ground, the buffer's and the input network's
+SUPPLY_PADS = ("vdd", "vdd_buf", "vdd_dump")
+GROUND_PADS = ("vss", "vss_buf", "vss_in")
 
 I_BIAS = 100e-6
 I_DAC = 20e-6
@@ -62,16 +65,13 @@ def circuit(vdd, bits_from_sources=True, source="vs src 0 dc 0 ac 1"):
         f"lcoil port coil {L_COIL:.4g}",
         f"rcoil coil rfin {r_coil:.4g}",
         f"rload rfout 0 {R_PORT} noisy=0",
-        "* supplies through the package, the buffer on its own pads",
+        "* supplies through the package: bond wires to the supply pads, down-bonds to the ground pads",
         f"vsupply board 0 dc {vdd}",
     ]
-    for pad in ("", "_buf"):
-        lines += [
-            f"lvdd{pad} board vdd{pad}_lead {L_VDD:.4g}",
-            f"rvdd{pad} vdd{pad}_lead vdd{pad} {R_VDD}",
-            f"lvss{pad} vss{pad}_lead 0 {L_VSS:.4g}",
-            f"rvss{pad} vss{pad} vss{pad}_lead {R_VSS}",
-        ]
+    for pad in SUPPLY_PADS:
+        lines += [f"l{pad} board {pad}_lead {L_VDD:.4g}", f"r{pad} {pad}_lead {pad} {R_VDD}"]
+    for pad in GROUND_PADS:
+        lines += [f"l{pad} {pad}_lead 0 {L_VSS:.4g}", f"r{pad} {pad} {pad}_lead {R_VSS}"]
     lines += [
         "* references drawn from the same supply",
         f"ibias board ibias {I_BIAS:.4g}",
@@ -84,7 +84,7 @@ def circuit(vdd, bits_from_sources=True, source="vs src 0 dc 0 ac 1"):
         for name in bit_names("wi") + bit_names("wq"):
             lines.append(f"v{name} {name}_drive 0 dc 0")
             lines.append(f"r{name} {name}_drive {name} {R_BIT:.4g}")
-    lines.append("xdut rfin rfout ibias idac " + " ".join(bit_names("wi") + bit_names("wq")) + " vdd vss vdd_buf vss_buf ramvsum")
+    lines.append("xdut rfin rfout ibias idac " + " ".join(bit_names("wi") + bit_names("wq")) + " vdd vss vdd_buf vss_buf vdd_dump vss_in ramvsum")
     return "\n".join(lines)
 
 
@@ -104,4 +104,16 @@ def environment():
         "folder": Path(os.environ.get("SIGNOFF_DIR", ".")),
         "seed": seed,
         "label": corner + (f" sample {seed}" if seed else ""),
+        "conditions": conditions(os.environ),
     }
+
+
+def conditions(environment):
+    """Process, supply, temperature and passives of the run, as signoff set them."""
+    parts = [environment.get("SIGNOFF_PROCESS", "?"), f"{environment.get('SIGNOFF_VDD', '?')} V",
+             f"{environment.get('SIGNOFF_TEMP', '?')} C"]
+    for passive in ("res", "cap"):
+        value = environment.get(f"SIGNOFF_{passive.upper()}")
+        if value:
+            parts.append(f"{passive} {value}")
+    return ", ".join(parts)

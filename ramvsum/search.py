@@ -111,3 +111,13 @@ def refined_table(pairs, measured, reference, amplitude):
     amplitudes = amplitude * np.linspace(0.9, 1.1, 21)
     chosen, _, _ = pick(candidates, references, amplitudes)
     return chosen
+
+
+
+def superposition_offset_deg(measured, predicted):
+    """Phase of a pair on the whole circuit against its superposition S(wi, 0) + S(0, wq) - S(0, 0), positive when
+    the pair leads. A supply or ground impedance that carries a state-dependent current turns it."""
+    values = np.array([measured, predicted], dtype=complex)
+    if not np.all(np.isfinite(values)) or np.any(np.abs(values) == 0):
+        raise MeasurementError("the superposition offset needs two finite, nonzero vectors")
+    return float(wrap_deg(np.degrees(np.angle(values[0] / values[1]))))

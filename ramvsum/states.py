@@ -9,6 +9,7 @@ from ramvsum.noise import nf_db
 from ramvsum.session import Session
 
 NOISE_STATE = 8
+MIDDLE_STATE = 8
 BAND = (2.2e9, 2.4e9, 11)
 
 
@@ -100,6 +101,7 @@ def search_and_confirm(whole, out=print):
     }
     errors = measure.phase_errors_deg(phases)
     predicted_s21 = np.array([predicted[pair] for pair in final])
+    figures["middle_offset"] = search.superposition_offset_deg(s21[MIDDLE_STATE], predicted_s21[MIDDLE_STATE])
     predicted_phase = measure.phase_errors_deg(np.degrees(np.angle(predicted_s21))) + search.STEP_DEG * np.arange(16)
     record = []
     for state, pair in enumerate(final):
@@ -108,8 +110,9 @@ def search_and_confirm(whole, out=print):
     return figures, record, final
 
 
-def report(figures, record, label, out=print):
-    out(f"states at {label}: word pairs, confirmed S21 at 2.3 GHz, and the swept prediction")
+def report(figures, record, label, conditions="", out=print):
+    where = f"{label} ({conditions})" if conditions else label
+    out(f"states at {where}: word pairs, confirmed S21 at 2.3 GHz, and the swept prediction")
     out(" state   wi  wq   gain dB  phase deg  error deg  predicted deg  predicted dB")
     for state, (wi, wq), gain, phase, error, predicted_phase, predicted_gain in record:
         out(f"  {state:4d}  {wi:3d} {wq:3d}  {gain:8.2f}  {phase:9.2f}  {error:9.2f}  {predicted_phase:13.2f}  {predicted_gain:12.2f}")
@@ -124,8 +127,14 @@ def report(figures, record, label, out=print):
     out(f"s11_max_db = {s11.value:.4f}")
     out(f"nf_db = {figures['nf']:.4f}")
     out(f"iq_span_deg = {figures['span']:.3f}")
+    wi, wq = record[MIDDLE_STATE][1]
+    out(f"state {MIDDLE_STATE}, pair ({wi}, {wq}), against the superposition of its two single-VGA sweeps at {label}")
+    out(f"mid_offset_deg = {figures['middle_offset']:.3f}")
     out(f"iso_i_db = {figures['iso_i']:.2f}")
     out(f"iso_q_db = {figures['iso_q']:.2f}")
+    vga, isolation = measure.worst({"I": figures["iso_i"], "Q": figures["iso_q"]}, "min")
+    out(f"least word-0 isolation: {vga} VGA at {label}")
+    out(f"iso_min_db = {isolation:.2f}")
 
 
 def main():
@@ -142,7 +151,7 @@ def main():
     except MeasurementError as error:
         print(f"states failed at {label}: {error}", file=sys.stderr)
         return 1
-    report(figures, record, label)
+    report(figures, record, label, signoff["conditions"])
     print(f"{whole.runs} whole-circuit analyses in one session")
     return 0
 

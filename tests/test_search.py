@@ -53,3 +53,21 @@ def test_refinement_needs_every_neighbour():
     pairs = [(5, 5)] * 16
     with pytest.raises(MeasurementError):
         search.refined_table(pairs, {(5, 5): 1.0}, 0.0, 1.0)
+
+
+
+def test_superposition_offset_known_answers():
+    s21_i, s21_q = sweeps(leak=0.02)
+    predicted = search.predict(s21_i, s21_q)[20, 25]
+    assert search.superposition_offset_deg(predicted, predicted) == pytest.approx(0, abs=1e-12)
+    turned = predicted * np.exp(1j * np.radians(1.2))
+    assert search.superposition_offset_deg(turned, predicted) == pytest.approx(1.2)
+    assert search.superposition_offset_deg(predicted, turned) == pytest.approx(-1.2)
+    # amplitude alone does not move it
+    assert search.superposition_offset_deg(2 * turned, predicted) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("bad", [(np.nan, 1), (1, 0), (None, 1)])
+def test_superposition_offset_rejects_garbled_vectors(bad):
+    with pytest.raises((MeasurementError, TypeError)):
+        search.superposition_offset_deg(*bad)

@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -250 0 0 {name=p1 lab=rfin}
 C {devices/iopin.sym} -400 -220 0 0 {name=p2 lab=outi}
 C {devices/iopin.sym} -400 -190 0 0 {name=p3 lab=outq}
 C {devices/iopin.sym} -400 -160 0 0 {name=p4 lab=vss}
+C {devices/iopin.sym} -400 -130 0 0 {name=p5 lab=sub}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 0 1 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -270 0 0 0 {name=l1 lab=rfin}
 C {devices/lab_pin.sym} -330 0 0 0 {name=l2 lab=split}
@@ -19,36 +20,36 @@ T {DC block, 3.6 pF: -j19 ohm, tuned out by the 5.0 nH input coil} -380 30 0 0 0
 C {sky130_fd_pr/res_high_po.sym} -140 -100 0 0 {name=R1 W=5.73 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -140 -130 0 0 {name=lri1 lab=split}
 C {devices/lab_pin.sym} -140 -70 0 0 {name=lrim1 lab=outi}
-C {devices/lab_pin.sym} -160 -100 0 0 {name=lrib1 lab=vss}
+C {devices/lab_pin.sym} -160 -100 0 0 {name=lrib1 lab=sub}
 C {sky130_fd_pr/res_high_po.sym} -80 -100 0 0 {name=R2 W=5.73 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -80 -130 0 0 {name=lri2 lab=split}
 C {devices/lab_pin.sym} -80 -70 0 0 {name=lrim2 lab=outi}
-C {devices/lab_pin.sym} -100 -100 0 0 {name=lrib2 lab=vss}
+C {devices/lab_pin.sym} -100 -100 0 0 {name=lrib2 lab=sub}
 C {sky130_fd_pr/res_high_po.sym} -20 -100 0 0 {name=R3 W=5.73 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 -130 0 0 {name=lri3 lab=split}
 C {devices/lab_pin.sym} -20 -70 0 0 {name=lrim3 lab=outi}
-C {devices/lab_pin.sym} -40 -100 0 0 {name=lrib3 lab=vss}
+C {devices/lab_pin.sym} -40 -100 0 0 {name=lrib3 lab=sub}
 C {sky130_fd_pr/res_high_po.sym} 40 -100 0 0 {name=R4 W=5.73 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 40 -130 0 0 {name=lri4 lab=split}
 C {devices/lab_pin.sym} 40 -70 0 0 {name=lrim4 lab=outi}
-C {devices/lab_pin.sym} 20 -100 0 0 {name=lrib4 lab=vss}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=lrib4 lab=sub}
 T {RC branch series R: four 447 ohm bars in parallel (112 ohm), the body 87% of each. A higher R lifts the gate level, because the VGA load then costs less, until S11 runs out at the band edges} -160 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -140 100 0 0 {name=R5 W=5.73 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -140 70 0 0 {name=lrq5 lab=outq}
 C {devices/lab_pin.sym} -140 130 0 0 {name=lrqm5 lab=vss}
-C {devices/lab_pin.sym} -160 100 0 0 {name=lrqb5 lab=vss}
+C {devices/lab_pin.sym} -160 100 0 0 {name=lrqb5 lab=sub}
 C {sky130_fd_pr/res_high_po.sym} -80 100 0 0 {name=R6 W=5.73 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -80 70 0 0 {name=lrq6 lab=outq}
 C {devices/lab_pin.sym} -80 130 0 0 {name=lrqm6 lab=vss}
-C {devices/lab_pin.sym} -100 100 0 0 {name=lrqb6 lab=vss}
+C {devices/lab_pin.sym} -100 100 0 0 {name=lrqb6 lab=sub}
 C {sky130_fd_pr/res_high_po.sym} -20 100 0 0 {name=R7 W=5.73 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 70 0 0 {name=lrq7 lab=outq}
 C {devices/lab_pin.sym} -20 130 0 0 {name=lrqm7 lab=vss}
-C {devices/lab_pin.sym} -40 100 0 0 {name=lrqb7 lab=vss}
+C {devices/lab_pin.sym} -40 100 0 0 {name=lrqb7 lab=sub}
 C {sky130_fd_pr/res_high_po.sym} 40 100 0 0 {name=R8 W=5.73 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 40 70 0 0 {name=lrq8 lab=outq}
 C {devices/lab_pin.sym} 40 130 0 0 {name=lrqm8 lab=vss}
-C {devices/lab_pin.sym} 20 100 0 0 {name=lrqb8 lab=vss}
+C {devices/lab_pin.sym} 20 100 0 0 {name=lrqb8 lab=sub}
 T {CR branch shunt R: the same four bars, to vss like every shunt and DC return} -160 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=C2 model=cap_mim_m3_1 W=17.45 L=17.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -130 0 0 {name=l3 lab=outi}
@@ -61,22 +62,22 @@ T {CR series C: equal to the RC shunt C, for equal amplitude at 2.3 GHz} 220 130
 C {sky130_fd_pr/res_high_po.sym} 400 -100 0 0 {name=R9 W=0.35 L=4.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l7 lab=outi}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l8 lab=vss}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l9 lab=sub}
 C {sky130_fd_pr/res_high_po.sym} 400 100 0 0 {name=R10 W=0.35 L=4.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 70 0 0 {name=l10 lab=outq}
 C {devices/lab_pin.sym} 400 130 0 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 380 100 0 0 {name=l12 lab=vss}
-T {equal 5.5 kohm DC returns on both outputs: outi has no other DC path, and equal loads keep quadrature} 420 0 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l12 lab=sub}
+T {equal 5.5 kohm DC returns on both outputs: outi has no other DC path, and equal loads keep quadrature. The network returns to vss, its own ground pad; resistor bodies and wires sit over the substrate, which is the core ground sub} 420 0 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 -100 0 0 {name=Cw1 value=20f m=1}
 C {devices/lab_pin.sym} 600 -130 0 0 {name=l13 lab=rfin}
-C {devices/lab_pin.sym} 600 -70 0 0 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 600 -70 0 0 {name=l14 lab=sub}
 C {devices/capa.sym} 660 -100 0 0 {name=Cw2 value=10f m=1}
 C {devices/lab_pin.sym} 660 -130 0 0 {name=l15 lab=split}
-C {devices/lab_pin.sym} 660 -70 0 0 {name=l16 lab=vss}
+C {devices/lab_pin.sym} 660 -70 0 0 {name=l16 lab=sub}
 C {devices/capa.sym} 720 -100 0 0 {name=Cw3 value=15f m=1}
 C {devices/lab_pin.sym} 720 -130 0 0 {name=l17 lab=outi}
-C {devices/lab_pin.sym} 720 -70 0 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 720 -70 0 0 {name=l18 lab=sub}
 C {devices/capa.sym} 780 -100 0 0 {name=Cw4 value=15f m=1}
 C {devices/lab_pin.sym} 780 -130 0 0 {name=l19 lab=outq}
-C {devices/lab_pin.sym} 780 -70 0 0 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 780 -70 0 0 {name=l20 lab=sub}
 T {wire estimates until drawn: input strap, split node, equal routes to both VGA gates} 600 -30 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ Lcoil port coil {lcoil}
 Rcoil coil rfin {rcoil}
 
 * quadrature network into both VGAs
-xquad rfin outi outq 0 quad_rc
+xquad rfin outi outq 0 0 quad_rc
 xvgai outi vbg sum_i vdd sp_i sn_i 0 vga
 xvgaq outq vbg sum_q vdd sp_q sn_q 0 vga
 

@@ -4,12 +4,18 @@ summing load and output buffer, driven by both VGAs and loaded by the 50 ohm por
 Vsupply vsup 0 {vdd}
 Vmcore vsup vsup_core 0
 Vmbuf vsup vsup_buf 0
+Vmdump vsup vsup_dump 0
 
 * core pads
 Lvdd vsup_core vdd_lead 1n
 Rvdd vdd_lead vdd 0.1
 Lvss vss vss_lead 0.25n
 Rvss vss_lead 0 0.03
+
+* dump pad, decoupled to the core vss on the die
+Lvdd_dump vsup_dump vdd_dump_lead 1n
+Rvdd_dump vdd_dump_lead vdd_dump 0.1
+xdecap vdd_dump vss dump_decap
 
 * buffer pads
 Lvdd_buf vsup_buf vdd_buf_lead 1n
@@ -53,8 +59,8 @@ Vsig_i sig_i 0 dc 0 ac 1
 Rsig_i sig_i in_i 50
 Vsig_q sig_q 0 dc 0 ac 1
 Rsig_q sig_q in_q 50
-xvgai in_i vbg sum vdd sp_i sn_i vss vga
-xvgaq in_q vbg sum vdd sp_q sn_q vss vga
+xvgai in_i vbg sum vdd_dump sp_i sn_i vss vga
+xvgaq in_q vbg sum vdd_dump sp_q sn_q vss vga
 xload vdd sum vss sum_load
 
 * buffer on its own pads into the 50 ohm port

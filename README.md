@@ -47,7 +47,7 @@ What is not met or not built stands in `signoff/pending`, which CI prints. The d
 
 ## Using it
 
-Required tools: ngspice 45 (with libngspice), xschem, Icarus Verilog, Python 3.10 or later, the sky130A PDK under
+Required tools: ngspice 45 (with libngspice), xschem, Icarus Verilog, Python 3.11 or later, the sky130A PDK under
 `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 

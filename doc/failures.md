@@ -15,6 +15,18 @@ Checked again once the junction model below was mended, since that transient may
 the stopper, .ac at word pair (0, 0) and tt still gives -4 ohm at rfout from 15 to 19 GHz and -10 ohm at `sum` from
 21 to 24 GHz, and with it both stay positive, so the stopper stays.
 
+**I-Q span short with the leads in place.** With the dumps and the load on one vdd, the span was 86.7 to 87.5
+degrees at the first four corners, and 84.9 at ss_hot_lowrc, and word-0 isolation 20.7 to 26.8 dB. The first fix
+tried, the dumps on a pad of their own with 29 pF of decoupling, gave only 87.5 degrees and 31 dB at tt, and 22 to
+130 pF more on either pad changed nothing (87.5 to 87.7 degrees). An undecoupled dump pad gave 89.0 degrees but 19 dB.
+Shorting one lead at a time found the cause: with the core vss down-bond shorted the span was 89.9 degrees and the
+isolation 40.7 dB. The network returned the RF input current to the core vss, so its 0.25 nH down-bond moved the whole
+die, `sum` included, by 19 mV (1 V source) against board ground in every state, and the follower copies `sum` against
+board ground. Fix: the network returns to a ground pad of its own, vss_in, and the dumps to vdd_dump with 58 pF of
+decoupling (29 pF left the isolation near 36 dB at ff_cold). Span 90.0 to 91.1 degrees and isolation 34.0 to 44.1 dB
+at the five corners, close to what `dac5` alone gives at each (35.8 dB at ss_hot_lowrc, 44.0 dB at tt). The same
+ground bounce had cost most of the gain at ss_hot_lowrc: -4.03 dB there now against -7.73 dB.
+
 **Buffer current collapsed at the largest summed current.** With a standard-Vt follower, `src` sat at 0.33 V at word
 pair (31, 31), and the 0.15 um current source fell to 6.2 mA at tt and 4.7 mA at ss_cold. Fix: a low-Vt follower of
 250 um, which lifts `src` by about 0.2 V (7.6 mA at tt, 6.8 mA at ss_cold).
