@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists rtl test check states clean
+.PHONY: all setup netlists rtl test check states crossings clean
 
 all: netlists rtl
 
@@ -55,3 +55,6 @@ states: setup netlists
 clean:
 	rm -rf build
 
+# block benches and states once at the crossings beyond the locked corners, recorded in doc/crossings.md
+crossings: setup netlists rtl
+	$(PY) -m ramvsum.crossings

@@ -1,0 +1,91 @@
+"""`make crossings`: block benches and states once at each crossing, written to doc/crossings.md."""
+import re
+import subprocess
+import sys
+import tomllib
+
+from ramvsum.bench import ROOT
+
+CONFIG = "crossings/ramvsum.toml"
+BENCHES = ("frontend", "output", "dac5", "bias", "states")
+DOC = ROOT / "doc" / "crossings.md"
+SUMMARY = re.compile(r"^(\w+) ([^\s:]+)(?: [^:]*)?: (.*)$")
+
+
+def crossing_corners(path=ROOT / CONFIG):
+    with open(path, "rb") as stream:
+        return tomllib.load(stream)["corner"]
+
+
+def parse(output, benches=BENCHES):
+    """{bench: (figures or None, failure text)} and the row lines, from what signoff sim printed."""
+    results = {}
+    rows = []
+    for line in output.splitlines():
+        if line.startswith("row "):
+            rows.append(line)
+            continue
+        match = SUMMARY.match(line)
+        if not match or match.group(1) not in benches:
+            continue
+        bench, text = match.group(1), match.group(3)
+        pairs = [item.split("=", 1) for item in text.split(", ")]
+        if all(len(pair) == 2 and re.fullmatch(r"\w+", pair[0]) for pair in pairs):
+            results[bench] = (dict(pairs), "")
+        else:
+            results[bench] = (None, text)
+    return results, rows
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def run(corner):
+    out = ROOT / "build" / "crossings" / corner
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0", "--out", str(out)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return done.stdout + done.stderr
+
+
+def write(sections, revision):
+    lines = [
+        "# Crossings",
+        "",
+        "Written by `make crossings` (`ramvsum/crossings.py`), which runs each block bench and `states` once with",
+        "`signoff sim` at the crossings that the specification's ranges allow beyond the locked corners, on the",
+        f"schematic of commit {revision}. Figures are as the benches printed them; the row lines are signoff's.",
+        "",
+    ]
+    for corner, (settings, results, rows) in sections.items():
+        lines += [f"## {corner}", "", settings, "", "| bench | figures |", "|---|---|"]
+        for bench in BENCHES:
+            figures, failure = results.get(bench, (None, "no result printed"))
+            text = ", ".join(f"{name} {value}" for name, value in figures.items()) if figures else f"FAILED: {failure}"
+            lines.append(f"| {bench} | {text} |")
+        lines += [""] + [f"- {row}" for row in rows] + [""]
+    DOC.write_text("\n".join(lines))
+
+
+def main():
+    revision = commit()
+    sections = {}
+    failed = False
+    for corner in crossing_corners():
+        output = run(corner["name"])
+        results, rows = parse(output)
+        failed |= any(figures is None for figures, _ in results.values()) or len(results) < len(BENCHES)
+        settings = (f"{corner['process']} devices, {corner['vdd']} V, {corner['temp']} C, "
+                    f"res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}")
+        sections[corner["name"]] = (settings, results, rows)
+        print(output, end="")
+    write(sections, revision)
+    print(f"written {DOC.relative_to(ROOT)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
