@@ -52,6 +52,7 @@ def run(corner):
 
 
 def write(sections, revision):
+    names = list(sections)
     lines = [
         "# Crossings",
         "",
@@ -59,15 +60,22 @@ def write(sections, revision):
         "`signoff sim` at the crossings that the specification's ranges allow beyond the locked corners, on the",
         f"schematic of commit {revision}. Figures are as the benches printed them; the row lines are signoff's.",
         "",
-    ]
-    for corner, (settings, results, rows) in sections.items():
-        lines += [f"## {corner}", "", settings, "", "| bench | figures |", "|---|---|"]
-        for bench in BENCHES:
-            figures, failure = results.get(bench, (None, "no result printed"))
-            text = ", ".join(f"{name} {value}" for name, value in figures.items()) if figures else f"FAILED: {failure}"
-            lines.append(f"| {bench} | {text} |")
-        lines += [""] + [f"- {row}" for row in rows] + [""]
-    DOC.write_text("\n".join(lines))
+        "| crossing | devices, supply, temperature, passives |",
+        "|---|---|",
+    ] + [f"| {name} | {sections[name][0]} |" for name in names] + [""]
+    for bench in BENCHES:
+        lines += [f"## {bench}", "", "| figure | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+        results = [sections[name][1].get(bench, (None, "no result printed")) for name in names]
+        failures = [f"{name}: FAILED, {failure}" for name, (figures, failure) in zip(names, results) if figures is None]
+        figure_names = list(dict.fromkeys(key for figures, _ in results if figures for key in figures))
+        for figure in figure_names:
+            cells = [figures.get(figure, "") if figures else "failed" for figures, _ in results]
+            lines.append(f"| {figure} | " + " | ".join(cells) + " |")
+        lines += [""] + [f"- {failure}" for failure in failures] + ([""] if failures else [])
+    lines += ["## Rows", ""]
+    for name in names:
+        lines += [f"- {row}" for row in sections[name][2]]
+    DOC.write_text("\n".join(lines) + "\n")
 
 
 def main():

@@ -25,3 +25,14 @@ def test_lines_of_other_benches_or_garbage_are_not_results():
 def test_the_crossings_are_beyond_the_locked_corners():
     names = {corner["name"] for corner in crossings.crossing_corners()}
     assert names == {"ff_hot_lowrc", "ff_hot_highrc", "ss_cold_lowrc"}
+
+
+def test_the_record_keeps_failures(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "DOC", tmp_path / "crossings.md")
+    results, rows = crossings.parse(OUTPUT)
+    crossings.write({"ff_hot_lowrc": ("ff devices", results, rows), "ss_cold_lowrc": ("ss devices", {}, [])}, "abc1234")
+    text = (tmp_path / "crossings.md").read_text()
+    assert "| vga_i_ma | 5.6846 | failed |" in text
+    assert "ff_hot_lowrc: FAILED, the command of bench dac5 exited with 1" in text
+    assert "ss_cold_lowrc: FAILED, no result printed" in text
+    assert "commit abc1234" in text
