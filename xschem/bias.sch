@@ -18,12 +18,12 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=bdrain}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {one 2.5 um finger, the unit of the VGA CS (60x, 6 mA) and the buffer source (80x, 8 mA)} 40 10 0 0 0.2 0.2 {}
+T {one 2.5 um finger, the unit of the buffer source (80x, 8 mA) and of the VGA reference copy M11} 40 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -150 0 0 {name=R1 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 -180 0 0 {name=l5 lab=ibias}
+C {devices/lab_pin.sym} 200 -180 0 0 {name=l5 lab=vref}
 C {devices/lab_pin.sym} 200 -120 0 0 {name=l6 lab=vbg}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l7 lab=vss}
-T {about 10 kohm, no DC current: with C1 it keeps the bench source and wire pickup off vbg} 220 -140 0 0 0.2 0.2 {}
+T {about 10 kohm, no DC current: with C1 it keeps the VGA reference and wire pickup off vbg} 220 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l8 lab=vbg}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l9 lab=vss}
@@ -85,3 +85,33 @@ C {devices/capa.sym} 500 400 0 0 {name=Cw4 value=20f m=1}
 C {devices/lab_pin.sym} 500 370 0 0 {name=l54 lab=iunit_q}
 C {devices/lab_pin.sym} 500 430 0 0 {name=l55 lab=vss}
 T {wire estimates until drawn: vbg to both VGAs, vbuf to the buffer, unit currents to the DACs} 200 450 0 0 0.2 0.2 {}
+T {VGA reference: a copy of ibias, scaled 7:6 by a pmos mirror into its own diode, so the VGA and buffer ratios are set apart} 0 640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M11 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l56 lab=pref}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l57 lab=ibias}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l59 lab=vss}
+T {copy of M1, 100 uA. The pmos diode holds its drain near M1's 0.6 V, which matters at L = 0.15 um} 40 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=M12 W=48 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 0 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l64 lab=pref}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l65 lab=pref}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l66 lab=vdd}
+T {six 8/0.5 um units: pfet_01v8 needs about 1.1 V here, so the units are wide} 440 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M13 W=56 L=0.5 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l68 lab=pref}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l69 lab=vref}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l70 lab=vdd}
+T {seven units, 117 uA} 640 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 700 0 0 {name=R5 W=1.41 L=9.75 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 670 0 0 {name=l71 lab=vref}
+C {devices/lab_pin.sym} 800 730 0 0 {name=l72 lab=vdrain}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l73 lab=vss}
+T {2.25 kohm: the same 0.3 V drop as R2} 820 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=M14 W=5 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 770 0 0 {name=l74 lab=vdrain}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l75 lab=vref}
+C {devices/lab_pin.sym} 1020 830 0 0 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l77 lab=vss}
+T {two 2.5 um fingers: the VGA CS (100 fingers) runs 50x, 6.1 mA at tt} 1040 810 0 0 0.2 0.2 {}

@@ -21,12 +21,12 @@ C {devices/lab_pin.sym} -100 -130 0 0 {name=l3 lab=vbg}
 C {devices/lab_pin.sym} -100 -70 0 0 {name=l4 lab=gate}
 C {devices/lab_pin.sym} -120 -100 0 0 {name=l5 lab=vss}
 T {about 11 kohm: 40x the CS gate reactance, so it neither loads nor adds much noise at 2.3 GHz} -80 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 W=150 L=0.15 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 W=250 L=0.15 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=gate}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l9 lab=vss}
-T {60 x 2.5 um: 60 times the vbg diode, 6 mA and about 45 mS. The current moves 7% with the word, because the DAC common mode moves the drain of this short device} 40 110 0 0 0.2 0.2 {}
+T {100 x 2.5 um, 50 times the two-finger vbg diode, 6.1 mA. Wider at nearly the same current lowers the gate-referred noise more than its extra gate load costs: 150 um gave 0.35 dB more NF at ss_hot_lowrc. The current moves with the word, because the DAC common mode moves the drain of this short device} 40 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=M2 W=150 L=0.2 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l10 lab=sp}
 C {devices/lab_pin.sym} -80 -30 0 0 {name=l11 lab=out}
