@@ -15,12 +15,12 @@ C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 1 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -170 0 0 0 {name=l1 lab=gate}
 C {devices/lab_pin.sym} -230 0 0 0 {name=l2 lab=in}
-T {1.8 pF, about 7x the CS gate load with Miller (0.25 pF). Bottom plate on the network side, where its 90 fF to substrate loads the network less than a gate would. With plates counted, 4.1 pF cost 0.5 dB of NF at ss_hot against this value, and 1.25 pF 0.06 dB} -280 30 0 0 0.2 0.2 {}
+T {1.8 pF, about 4x the gate load of the 250 um CS with Miller (about 0.4 pF). Bottom plate on the network side, where its 90 fF to substrate loads the network less than a gate would. With plates counted, 4.1 pF cost 0.5 dB of NF at ss_hot against this value, and 1.25 pF 0.06 dB} -280 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -100 -100 0 0 {name=R1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 -130 0 0 {name=l3 lab=vbg}
 C {devices/lab_pin.sym} -100 -70 0 0 {name=l4 lab=gate}
 C {devices/lab_pin.sym} -120 -100 0 0 {name=l5 lab=vss}
-T {about 11 kohm: 40x the CS gate reactance, so it neither loads nor adds much noise at 2.3 GHz} -80 -120 0 0 0.2 0.2 {}
+T {about 11 kohm: 60x the CS gate reactance, so it neither loads nor adds much noise at 2.3 GHz} -80 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 W=250 L=0.15 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=gate}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l7 lab=tail}
