@@ -85,7 +85,10 @@ C {devices/lab_pin.sym} 660 -70 0 0 {name=l25 lab=vss}
 C {devices/capa.sym} 720 -100 0 0 {name=Cw3 value=10f m=1}
 C {devices/lab_pin.sym} 720 -130 0 0 {name=l26 lab=gate}
 C {devices/lab_pin.sym} 720 -70 0 0 {name=l27 lab=vss}
-T {wire estimates until drawn: source strap, output route to the pad, current-source gate route} 600 -30 0 0 0.2 0.2 {}
+C {devices/capa.sym} 780 -100 0 0 {name=Cp1 value="'0.05 * 6 * sw_cap_mim_ca * pow(30 + sw_cap_mim_dw * 1e6, 2)'" m=1}
+C {devices/lab_pin.sym} 780 -130 0 0 {name=l28 lab=out}
+C {devices/lab_pin.sym} 780 -70 0 0 {name=l29 lab=vss}
+T {wire estimates until drawn: source strap, output route to the pad, current-source gate route, and the DC block's bottom plates to substrate (5% of the six MIMs)} 600 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -300 -100 0 0 {name=R10 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -130 0 0 {name=ls0 lab=sum}
 C {devices/lab_pin.sym} -300 -70 0 0 {name=lg0 lab=gate_stop}
