@@ -10,12 +10,12 @@ C {devices/iopin.sym} -400 -220 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -400 -190 0 0 {name=p3 lab=vbuf}
 C {devices/iopin.sym} -400 -160 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -130 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 W=250 L=0.15 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l1 lab=gate_stop}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 W=375 L=0.15 nf=150 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l1 lab=sum}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l3 lab=src}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l4 lab=src}
-T {follower, 100 x 2.5 um low-Vt. Low Vt and the low overdrive lift src, which the 0.15 um current source needs: with 60 standard fingers it kept only 4.7 mA at the largest summed current at ss_cold. Its body rides on the source, so its input is only 0.12 pF and the summer pole costs under 0.5 dB} 40 -120 0 0 0.2 0.2 {}
+T {follower, 150 x 2.5 um low-Vt. Low Vt and the low overdrive lift src, which the 0.15 um current source needs: with 60 standard fingers it kept only 4.7 mA at the largest summed current at ss_cold. Its body rides on the source, so its input stays small; 150 fingers in place of 100 raise gm from 74 to about 85 mS at ss_hot_lowrc, which buys 0.4 dB of gain and 0.15 dB of NF} 40 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 W=200 L=0.15 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l5 lab=gate}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l6 lab=src}
@@ -30,14 +30,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -40 200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} -40 170 0 0 {name=l12 lab=gate}
 C {devices/lab_pin.sym} -40 230 0 0 {name=l13 lab=vss}
 T {11 kohm and 1.8 pF, 8 MHz: the gate is held to this cell's own vss, so the output return on the vss_buf lead does not modulate the 8 mA. vbuf itself is decoupled to the core vss} -140 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 -100 0 0 {name=Cj1 value="'1200e-12 * sw_pw_dnw_cj * pow(1 + 0.7 / 0.58758, -0.33982) + 140 * 3.743e-16 * pow(1 + 0.7 / 0.5348, -0.23357)'" m=1}
+C {devices/capa.sym} 200 -100 0 0 {name=Cj1 value="'1800e-12 * sw_pw_dnw_cj * pow(1 + 0.7 / 0.58758, -0.33982) + 190 * 3.743e-16 * pow(1 + 0.7 / 0.5348, -0.23357)'" m=1}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=l14 lab=src}
 C {devices/lab_pin.sym} 200 -130 0 0 {name=l15 lab=vdd}
-T {isolated p-well to deep n-well junction of M1, about 46 x 26 um (1200 um2, 140 um edge), deep n-well at vdd: its capacitance at 0.7 V reverse bias, 0.39 pF at tt; the operating points give 0.79 V (word pair 0, 0) to 1.33 V (31, 31) at tt, so this is the larger end of its range, from the kit's own p-well to deep n-well junction terms (area with the corner's sw_pw_dnw_cj, and sidewall). A capacitor and not the kit's pw2dn diode: that diode instance made every transient of the whole circuit chatter by 20 to 30 mV at sub-picosecond steps (failure notes)} 220 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 200 -200 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=1600 perim=164 spiceprefix=X}
+T {isolated p-well to deep n-well junction of M1, about 69 x 26 um (1800 um2, 190 um edge), deep n-well at vdd: its capacitance at 0.7 V reverse bias, 0.58 pF at tt; the operating points give 0.79 V (word pair 0, 0) to 1.33 V (31, 31) at tt, so this is the larger end of its range, from the kit's own p-well to deep n-well junction terms (area with the corner's sw_pw_dnw_cj, and sidewall). A capacitor and not the kit's pw2dn diode: that diode instance made every transient of the whole circuit chatter by 20 to 30 mV at sub-picosecond steps (failure notes)} 220 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 200 -200 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=2250 perim=210 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l17 lab=vdd}
-T {deep n-well to substrate, 52 x 30 um} 220 -210 0 0 0.2 0.2 {}
+T {deep n-well to substrate, 75 x 30 um} 220 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 1 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 330 0 0 0 {name=l18_0 lab=src}
 C {devices/lab_pin.sym} 270 0 0 0 {name=l19_0 lab=out}
@@ -89,28 +89,26 @@ C {devices/capa.sym} 780 -100 0 0 {name=Cp1 value="'0.05 * 6 * sw_cap_mim_ca * p
 C {devices/lab_pin.sym} 780 -130 0 0 {name=l28 lab=out}
 C {devices/lab_pin.sym} 780 -70 0 0 {name=l29 lab=vss}
 T {wire estimates until drawn: source strap, output route to the pad, current-source gate route, and the DC block's bottom plates to substrate (5% of the six MIMs)} 600 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 -100 0 0 {name=R10 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -300 -100 0 0 {name=R10 W=5.73 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -130 0 0 {name=ls0 lab=sum}
-C {devices/lab_pin.sym} -300 -70 0 0 {name=lg0 lab=gate_stop}
+C {devices/lab_pin.sym} -300 -70 0 0 {name=lg0 lab=snub}
 C {devices/lab_pin.sym} -320 -100 0 0 {name=lb0 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -240 -100 0 0 {name=R11 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -240 -100 0 0 {name=R11 W=5.73 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -240 -130 0 0 {name=ls1 lab=sum}
-C {devices/lab_pin.sym} -240 -70 0 0 {name=lg1 lab=gate_stop}
+C {devices/lab_pin.sym} -240 -70 0 0 {name=lg1 lab=snub}
 C {devices/lab_pin.sym} -260 -100 0 0 {name=lb1 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -180 -100 0 0 {name=R12 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -180 -100 0 0 {name=R12 W=5.73 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -130 0 0 {name=ls2 lab=sum}
-C {devices/lab_pin.sym} -180 -70 0 0 {name=lg2 lab=gate_stop}
+C {devices/lab_pin.sym} -180 -70 0 0 {name=lg2 lab=snub}
 C {devices/lab_pin.sym} -200 -100 0 0 {name=lb2 lab=vss}
-T {gate stopper, six 300 ohm bars as in sum_load, 50 ohm: without it the follower, loaded by its source capacitance and fed through the package leads, oscillated near 11 GHz in transient. 100 ohm also held it but added 1 dB of NF at ss_hot} -320 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -420 -200 0 0 {name=R13 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -420 -230 0 0 {name=ls3 lab=sum}
-C {devices/lab_pin.sym} -420 -170 0 0 {name=lg3 lab=gate_stop}
-C {devices/lab_pin.sym} -440 -200 0 0 {name=lb3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -360 -200 0 0 {name=R14 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -360 -230 0 0 {name=ls4 lab=sum}
-C {devices/lab_pin.sym} -360 -170 0 0 {name=lg4 lab=gate_stop}
-C {devices/lab_pin.sym} -380 -200 0 0 {name=lb4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 -200 0 0 {name=R15 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 -230 0 0 {name=ls5 lab=sum}
-C {devices/lab_pin.sym} -300 -170 0 0 {name=lg5 lab=gate_stop}
-C {devices/lab_pin.sym} -320 -200 0 0 {name=lb5 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -120 -100 0 0 {name=R13 W=5.73 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -120 -130 0 0 {name=ls3 lab=sum}
+C {devices/lab_pin.sym} -120 -70 0 0 {name=lg3 lab=snub}
+C {devices/lab_pin.sym} -140 -100 0 0 {name=lb3 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -210 0 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -210 -30 0 0 {name=l30 lab=snub}
+C {devices/lab_pin.sym} -210 30 0 0 {name=l31 lab=vss}
+T {damping at sum in place of a gate stopper: four 160 ohm bars, 40 ohm, and 0.2 pF to vss (bottom plate on vss). Without damping the follower, loaded by its source capacitance and fed through the package leads, oscillated near 11 GHz in transient. A 50 ohm stopper in series with the gate held it but was the largest noise term after sum (16% at ss_hot_lowrc). The RC shunt carries little noise at 2.3 GHz, where the capacitor is 350 ohm, and keeps the real part of the impedance at sum and rfout above 2 ohm from 1 to 30 GHz} -320 40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 840 -100 0 0 {name=Cw4 value=5f m=1}
+C {devices/lab_pin.sym} 840 -130 0 0 {name=l32 lab=snub}
+C {devices/lab_pin.sym} 840 -70 0 0 {name=l33 lab=vss}

@@ -8,31 +8,31 @@ T {Summing load shared by both VGAs, with the supply decoupling placed beside it
 C {devices/iopin.sym} -400 -250 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -220 0 0 {name=p2 lab=sum}
 C {devices/iopin.sym} -400 -190 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -140 -100 0 0 {name=R1 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -140 -100 0 0 {name=R1 W=5.73 L=4.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -140 -130 0 0 {name=lp1 lab=vdd}
 C {devices/lab_pin.sym} -140 -70 0 0 {name=lm1 lab=sum}
 C {devices/lab_pin.sym} -160 -100 0 0 {name=lb1 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -80 -100 0 0 {name=R2 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -80 -100 0 0 {name=R2 W=5.73 L=4.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -80 -130 0 0 {name=lp2 lab=vdd}
 C {devices/lab_pin.sym} -80 -70 0 0 {name=lm2 lab=sum}
 C {devices/lab_pin.sym} -100 -100 0 0 {name=lb2 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -20 -100 0 0 {name=R3 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -20 -100 0 0 {name=R3 W=5.73 L=4.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 -130 0 0 {name=lp3 lab=vdd}
 C {devices/lab_pin.sym} -20 -70 0 0 {name=lm3 lab=sum}
 C {devices/lab_pin.sym} -40 -100 0 0 {name=lb3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 40 -100 0 0 {name=R4 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 40 -100 0 0 {name=R4 W=5.73 L=4.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 40 -130 0 0 {name=lp4 lab=vdd}
 C {devices/lab_pin.sym} 40 -70 0 0 {name=lm4 lab=sum}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=lb4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 -100 0 0 {name=R5 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -100 0 0 {name=R5 W=5.73 L=4.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -130 0 0 {name=lp5 lab=vdd}
 C {devices/lab_pin.sym} 100 -70 0 0 {name=lm5 lab=sum}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=lb5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 160 -100 0 0 {name=R6 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 -100 0 0 {name=R6 W=5.73 L=4.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 160 -130 0 0 {name=lp6 lab=vdd}
 C {devices/lab_pin.sym} 160 -70 0 0 {name=lm6 lab=sum}
 C {devices/lab_pin.sym} 140 -100 0 0 {name=lb6 lab=vss}
-T {six 300 ohm bars in parallel, 50 ohm: gm R near 2 at 6 mA. The full 12 mA of word pair (31,31) still leaves every steering device 0.2 V out of triode at ss_hot} -160 -160 0 0 0.2 0.2 {}
+T {six 342 ohm bars in parallel, 57 ohm: gm R near 2.3 at 6 mA. The full 12 mA of word pair (31,31) must leave every steering device at least 0.1 V out of triode at ss_hot, where the bars are 14% high} -160 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=l2 lab=vss}
