@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Source follower into 50 ohm: its body sits in its own deep n-well, tied to its source} -400 -300 0 0 0.3 0.3 {}
+T {Source follower into 50 ohm: its body and its deep n-well are both tied to its source} -400 -300 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -250 0 0 {name=p1 lab=sum}
 C {devices/iopin.sym} -400 -220 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -400 -190 0 0 {name=p3 lab=vbuf}
@@ -30,14 +30,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -40 200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} -40 170 0 0 {name=l12 lab=gate}
 C {devices/lab_pin.sym} -40 230 0 0 {name=l13 lab=vss}
 T {11 kohm and 1.8 pF, 8 MHz: the gate is held to this cell's own vss, so the output return on the vss_buf lead does not modulate the 8 mA. vbuf itself is decoupled to the core vss} -140 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 -100 0 0 {name=Cj1 value="'1800e-12 * sw_pw_dnw_cj * pow(1 + 0.7 / 0.58758, -0.33982) + 190 * 3.743e-16 * pow(1 + 0.7 / 0.5348, -0.23357)'" m=1}
-C {devices/lab_pin.sym} 200 -70 0 0 {name=l14 lab=src}
-C {devices/lab_pin.sym} 200 -130 0 0 {name=l15 lab=vdd}
-T {isolated p-well to deep n-well junction of M1, about 69 x 26 um (1800 um2, 190 um edge), deep n-well at vdd: its capacitance at 0.7 V reverse bias, 0.58 pF at tt; the operating points give 0.79 V (word pair 0, 0) to 1.33 V (31, 31) at tt, so this is the larger end of its range, from the kit's own p-well to deep n-well junction terms (area with the corner's sw_pw_dnw_cj, and sidewall). A capacitor and not the kit's pw2dn diode: that diode instance made every transient of the whole circuit chatter by 20 to 30 mV at sub-picosecond steps (failure notes)} 220 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 200 -200 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=2250 perim=210 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l16 lab=vss}
-C {devices/lab_pin.sym} 200 -230 0 0 {name=l17 lab=vdd}
-T {deep n-well to substrate, 75 x 30 um} 220 -210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 200 -230 0 0 {name=l17 lab=src}
+T {deep n-well to substrate, 75 x 30 um. The deep n-well and its n-well ring are tied to src with the p-well, so the p-well junction carries no signal and src sees only this junction, at a fifth of the p-well junction's capacitance per area (0.58 pF to vdd at tt with the well at vdd). That lifts the gain 0.16 dB and the damping margin at sum. The junction stays reverse biased because src never falls below 0.4 V} 220 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 1 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 330 0 0 0 {name=l18_0 lab=src}
 C {devices/lab_pin.sym} 270 0 0 0 {name=l19_0 lab=out}
