@@ -61,8 +61,9 @@ xload vdd sum vss sum_load
 xbuf sum out vbuf vdd_buf vss_buf buffer
 Rport out 0 50
 
-* AC test currents, zero at DC: one into sum, one across the core supply
+* AC test currents, zero at DC: one into sum, one into the output, one across the core supply
 Itest 0 sum dc 0 ac 0 sin(0 0 2.3g)
+Iout 0 out dc 0 ac 0
 Isupply vss vdd dc 0 ac 0
 
 .control
@@ -90,6 +91,8 @@ let zlow_ohm = sentinel * unitvec(pairs)
 let pole_db = sentinel * unitvec(pairs)
 let zdd_ohm = sentinel * unitvec(pairs)
 let steered_ma = sentinel * unitvec(pairs)
+let sum_re_ohm = sentinel * unitvec(pairs)
+let out_re_ohm = sentinel * unitvec(pairs)
 let word_level[1] = 1
 
 * word pairs (0,0) and (31,31)
@@ -136,8 +139,16 @@ while p < pairs
   let zsum_ohm[p] = abs(v(sum))
   let pole_db[p] = db(zsum_ohm[p] / zlow_ohm[p])
 
-  * die supply impedance with the leads
+  * the follower must show no negative resistance up to 30 GHz, at sum or at the output
+  ac dec 50 1g 30g
+  let sum_re_ohm[p] = vecmin(real(v(sum)))
   alter @itest[acmag] = 0
+  alter @iout[acmag] = 1
+  ac dec 50 1g 30g
+  let out_re_ohm[p] = vecmin(real(v(out)))
+  alter @iout[acmag] = 0
+
+  * die supply impedance with the leads
   alter @isupply[acmag] = 1
   ac lin 1 2.3g 2.3g
   let zdd_ohm[p] = abs(v(vdd) - v(vss))
@@ -150,7 +161,7 @@ while p < pairs
 end
 
 * every pair must have solved
-if vecmax(zdd_ohm) > 1e29 or vecmax(gain_db) > 1e29 or vecmax(sat_margin) > 1e29
+if vecmax(zdd_ohm) > 1e29 or vecmax(gain_db) > 1e29 or vecmax(sat_margin) > 1e29 or vecmax(out_re_ohm) > 1e29
   echo "output_tb: a word pair failed to solve"
   quit 1
 end
@@ -182,6 +193,8 @@ let sum_v_w31 = sum_v[1]
 let steer_sat_margin_v = vecmin(sat_margin)
 let cs_sat_margin_v = vecmin(cs_margin)
 let die_supply_z_ohm = vecmax(zdd_ohm)
+let sum_re_min_ohm = vecmin(sum_re_ohm)
+let out_re_min_ohm = vecmin(out_re_ohm)
 let buffer_current_ma = vecmin(buffer_ma)
 let steered_current_ma = steered_ma[1]
 let supply_current_ma = vecmax(supply_ma)
@@ -196,6 +209,8 @@ echo "sum_move_v = $&sum_move_v"
 echo "steer_sat_margin_v = $&steer_sat_margin_v"
 echo "cs_sat_margin_v = $&cs_sat_margin_v"
 echo "die_supply_z_ohm = $&die_supply_z_ohm"
+echo "sum_re_min_ohm = $&sum_re_min_ohm"
+echo "out_re_min_ohm = $&out_re_min_ohm"
 echo "buffer_current_ma = $&buffer_current_ma"
 echo "steered_current_ma = $&steered_current_ma"
 echo "sum_swing_v = $&sum_swing_v"
