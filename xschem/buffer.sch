@@ -35,24 +35,24 @@ C {devices/lab_pin.sym} 200 -170 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l17 lab=src}
 T {deep n-well to substrate, 75 x 30 um. The deep n-well and its n-well ring are tied to src with the p-well, so the p-well junction carries no signal and src sees only this junction, at a fifth of the p-well junction's capacitance per area (0.58 pF to vdd at tt with the well at vdd). That lifts the gain 0.16 dB and the damping margin at sum. The junction stays reverse biased because src never falls below 0.4 V} 220 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 1 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 330 0 0 0 {name=l18_0 lab=src}
-C {devices/lab_pin.sym} 270 0 0 0 {name=l19_0 lab=out}
+C {devices/lab_pin.sym} 330 0 0 0 {name=l18_0 lab=out}
+C {devices/lab_pin.sym} 270 0 0 0 {name=l19_0 lab=src}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 0 1 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 370 0 0 0 {name=l18_1 lab=src}
-C {devices/lab_pin.sym} 310 0 0 0 {name=l19_1 lab=out}
+C {devices/lab_pin.sym} 370 0 0 0 {name=l18_1 lab=out}
+C {devices/lab_pin.sym} 310 0 0 0 {name=l19_1 lab=src}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 0 1 0 {name=C12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 410 0 0 0 {name=l18_2 lab=src}
-C {devices/lab_pin.sym} 350 0 0 0 {name=l19_2 lab=out}
+C {devices/lab_pin.sym} 410 0 0 0 {name=l18_2 lab=out}
+C {devices/lab_pin.sym} 350 0 0 0 {name=l19_2 lab=src}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 1 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 450 0 0 0 {name=l18_3 lab=src}
-C {devices/lab_pin.sym} 390 0 0 0 {name=l19_3 lab=out}
+C {devices/lab_pin.sym} 450 0 0 0 {name=l18_3 lab=out}
+C {devices/lab_pin.sym} 390 0 0 0 {name=l19_3 lab=src}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 1 0 {name=C14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 490 0 0 0 {name=l18_4 lab=src}
-C {devices/lab_pin.sym} 430 0 0 0 {name=l19_4 lab=out}
+C {devices/lab_pin.sym} 490 0 0 0 {name=l18_4 lab=out}
+C {devices/lab_pin.sym} 430 0 0 0 {name=l19_4 lab=src}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 1 0 {name=C15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 530 0 0 0 {name=l18_5 lab=src}
-C {devices/lab_pin.sym} 470 0 0 0 {name=l19_5 lab=out}
-T {DC block, six 30 x 30 um, 10.9 pF: -j6.3 ohm in series with the 50 ohm load, 0.07 dB} 300 30 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 530 0 0 0 {name=l18_5 lab=out}
+C {devices/lab_pin.sym} 470 0 0 0 {name=l19_5 lab=src}
+T {DC block, six 30 x 30 um, 10.9 pF: -j6.3 ohm in series with the 50 ohm load, 0.07 dB. Bottom plates on src, where the follower's low output impedance drives their 0.55 pF to substrate: on the pad side they cost 0.27 dB more gain} 300 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C30 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 120 0 0 {name=l20_0 lab=vdd}
 C {devices/lab_pin.sym} 300 180 0 0 {name=l21_0 lab=vss}
@@ -82,9 +82,9 @@ C {devices/capa.sym} 720 -100 0 0 {name=Cw3 value=10f m=1}
 C {devices/lab_pin.sym} 720 -130 0 0 {name=l26 lab=gate}
 C {devices/lab_pin.sym} 720 -70 0 0 {name=l27 lab=vss}
 C {devices/capa.sym} 780 -100 0 0 {name=Cp1 value="'0.05 * 6 * sw_cap_mim_ca * pow(30 + sw_cap_mim_dw * 1e6, 2)'" m=1}
-C {devices/lab_pin.sym} 780 -130 0 0 {name=l28 lab=out}
+C {devices/lab_pin.sym} 780 -130 0 0 {name=l28 lab=src}
 C {devices/lab_pin.sym} 780 -70 0 0 {name=l29 lab=vss}
-T {wire estimates until drawn: source strap, output route to the pad, current-source gate route, and the DC block's bottom plates to substrate (5% of the six MIMs)} 600 -30 0 0 0.2 0.2 {}
+T {wire estimates until drawn: source strap, output route to the pad, current-source gate route, and the DC block's bottom plates to substrate at src (5% of the six MIMs)} 600 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -300 -100 0 0 {name=R10 W=5.73 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -130 0 0 {name=ls0 lab=sum}
 C {devices/lab_pin.sym} -300 -70 0 0 {name=lg0 lab=snub}
