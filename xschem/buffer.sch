@@ -101,10 +101,10 @@ C {sky130_fd_pr/res_high_po.sym} -120 -100 0 0 {name=R13 W=5.73 L=1.5 model=res_
 C {devices/lab_pin.sym} -120 -130 0 0 {name=ls3 lab=sum}
 C {devices/lab_pin.sym} -120 -70 0 0 {name=lg3 lab=snub}
 C {devices/lab_pin.sym} -140 -100 0 0 {name=lb3 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -210 0 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -210 0 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -210 -30 0 0 {name=l30 lab=snub}
 C {devices/lab_pin.sym} -210 30 0 0 {name=l31 lab=vss}
-T {damping at sum in place of a gate stopper: four 160 ohm bars, 40 ohm, and 0.2 pF to vss (bottom plate on vss). Without damping the follower, loaded by its source capacitance and fed through the package leads, oscillated near 11 GHz in transient. A 50 ohm stopper in series with the gate held it but was the largest noise term after sum (16% at ss_hot_lowrc). The RC shunt carries little noise at 2.3 GHz, where the capacitor is 350 ohm, and keeps the real part of the impedance at sum and rfout above 2 ohm from 1 to 30 GHz} -320 40 0 0 0.2 0.2 {}
+T {damping at sum in place of a gate stopper: four 160 ohm bars, 40 ohm, and 0.25 pF to vss (bottom plate on vss). Without damping the follower, loaded by its source capacitance and fed through the package leads, oscillated near 11 GHz in transient. A 50 ohm stopper in series with the gate held it but was the largest noise term after sum (16% at ss_hot_lowrc). The RC shunt adds little noise at 2.3 GHz, where the capacitor is 280 ohm, and keeps the real part of the impedance at sum and rfout above 1.5 ohm from 1 to 30 GHz; 0.2 pF left only 0.5 ohm at sum in the output bench at ff_cold} -320 40 0 0 0.2 0.2 {}
 C {devices/capa.sym} 840 -100 0 0 {name=Cw4 value=5f m=1}
 C {devices/lab_pin.sym} 840 -130 0 0 {name=l32 lab=snub}
 C {devices/lab_pin.sym} 840 -70 0 0 {name=l33 lab=vss}
