@@ -32,7 +32,7 @@ C {sky130_fd_pr/res_high_po.sym} 160 -100 0 0 {name=R6 W=5.73 L=4.75 model=res_h
 C {devices/lab_pin.sym} 160 -130 0 0 {name=lp6 lab=vdd}
 C {devices/lab_pin.sym} 160 -70 0 0 {name=lm6 lab=sum}
 C {devices/lab_pin.sym} 140 -100 0 0 {name=lb6 lab=vss}
-T {six 342 ohm bars in parallel, 57 ohm: gm R near 2.3 at 6 mA. The full 12 mA of word pair (31,31) must leave every steering device at least 0.1 V out of triode at ss_hot, where the bars are 14% high} -160 -160 0 0 0.2 0.2 {}
+T {six 342 ohm bars in parallel, 57 ohm: gm R near 2.3 at 6 mA. The full 12 mA of word pair (31,31) leaves every steering device 0.13 V out of triode at ss_hot, where the bars are 14% high, against the 0.1 V needed, so the load has no more room} -160 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=l2 lab=vss}
