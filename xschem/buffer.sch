@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {Source follower into 50 ohm: its body sits in its own deep n-well, tied to its source} -400 -300 0 0 0.3 0.3 {}
+T {Source follower into 50 ohm: its body and its deep n-well are both tied to its source} -400 -300 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -250 0 0 {name=p1 lab=sum}
 C {devices/iopin.sym} -400 -220 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -400 -190 0 0 {name=p3 lab=vbuf}
 C {devices/iopin.sym} -400 -160 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -130 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 W=250 L=0.15 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l1 lab=gate_stop}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 W=375 L=0.15 nf=150 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l1 lab=sum}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l3 lab=src}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l4 lab=src}
-T {follower, 100 x 2.5 um low-Vt. Low Vt and the low overdrive lift src, which the 0.15 um current source needs: with 60 standard fingers it kept only 4.7 mA at the largest summed current at ss_cold. Its body rides on the source, so its input is only 0.12 pF and the summer pole costs under 0.5 dB} 40 -120 0 0 0.2 0.2 {}
+T {follower, 150 x 2.5 um low-Vt. Low Vt and the low overdrive lift src, which the 0.15 um current source needs: with 60 standard fingers it kept only 4.7 mA at the largest summed current at ss_cold. Its body rides on the source, so its input stays small; 150 fingers in place of 100 raise gm from 74 to about 85 mS at ss_hot_lowrc, which buys 0.4 dB of gain and 0.15 dB of NF} 40 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 W=200 L=0.15 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l5 lab=gate}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l6 lab=src}
@@ -30,33 +30,29 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -40 200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} -40 170 0 0 {name=l12 lab=gate}
 C {devices/lab_pin.sym} -40 230 0 0 {name=l13 lab=vss}
 T {11 kohm and 1.8 pF, 8 MHz: the gate is held to this cell's own vss, so the output return on the vss_buf lead does not modulate the 8 mA. vbuf itself is decoupled to the core vss} -140 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 -100 0 0 {name=Cj1 value="'1200e-12 * sw_pw_dnw_cj * pow(1 + 0.7 / 0.58758, -0.33982) + 140 * 3.743e-16 * pow(1 + 0.7 / 0.5348, -0.23357)'" m=1}
-C {devices/lab_pin.sym} 200 -70 0 0 {name=l14 lab=src}
-C {devices/lab_pin.sym} 200 -130 0 0 {name=l15 lab=vdd}
-T {isolated p-well to deep n-well junction of M1, about 46 x 26 um (1200 um2, 140 um edge), deep n-well at vdd: its capacitance at 0.7 V reverse bias, 0.39 pF at tt; the operating points give 0.79 V (word pair 0, 0) to 1.33 V (31, 31) at tt, so this is the larger end of its range, from the kit's own p-well to deep n-well junction terms (area with the corner's sw_pw_dnw_cj, and sidewall). A capacitor and not the kit's pw2dn diode: that diode instance made every transient of the whole circuit chatter by 20 to 30 mV at sub-picosecond steps (failure notes)} 220 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 200 -200 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=1600 perim=164 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 200 -200 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=2250 perim=210 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l16 lab=vss}
-C {devices/lab_pin.sym} 200 -230 0 0 {name=l17 lab=vdd}
-T {deep n-well to substrate, 52 x 30 um} 220 -210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 200 -230 0 0 {name=l17 lab=src}
+T {deep n-well to substrate, 75 x 30 um. The deep n-well and its n-well ring are tied to src with the p-well, so the p-well junction carries no signal and src sees only this junction, at a fifth of the p-well junction's capacitance per area (0.58 pF to vdd at tt with the well at vdd). That lifts the gain 0.16 dB and the damping margin at sum. The junction stays reverse biased because src never falls below 0.4 V} 220 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 1 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 330 0 0 0 {name=l18_0 lab=src}
-C {devices/lab_pin.sym} 270 0 0 0 {name=l19_0 lab=out}
+C {devices/lab_pin.sym} 330 0 0 0 {name=l18_0 lab=out}
+C {devices/lab_pin.sym} 270 0 0 0 {name=l19_0 lab=src}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 0 1 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 370 0 0 0 {name=l18_1 lab=src}
-C {devices/lab_pin.sym} 310 0 0 0 {name=l19_1 lab=out}
+C {devices/lab_pin.sym} 370 0 0 0 {name=l18_1 lab=out}
+C {devices/lab_pin.sym} 310 0 0 0 {name=l19_1 lab=src}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 0 1 0 {name=C12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 410 0 0 0 {name=l18_2 lab=src}
-C {devices/lab_pin.sym} 350 0 0 0 {name=l19_2 lab=out}
+C {devices/lab_pin.sym} 410 0 0 0 {name=l18_2 lab=out}
+C {devices/lab_pin.sym} 350 0 0 0 {name=l19_2 lab=src}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 0 1 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 450 0 0 0 {name=l18_3 lab=src}
-C {devices/lab_pin.sym} 390 0 0 0 {name=l19_3 lab=out}
+C {devices/lab_pin.sym} 450 0 0 0 {name=l18_3 lab=out}
+C {devices/lab_pin.sym} 390 0 0 0 {name=l19_3 lab=src}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 1 0 {name=C14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 490 0 0 0 {name=l18_4 lab=src}
-C {devices/lab_pin.sym} 430 0 0 0 {name=l19_4 lab=out}
+C {devices/lab_pin.sym} 490 0 0 0 {name=l18_4 lab=out}
+C {devices/lab_pin.sym} 430 0 0 0 {name=l19_4 lab=src}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 1 0 {name=C15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 530 0 0 0 {name=l18_5 lab=src}
-C {devices/lab_pin.sym} 470 0 0 0 {name=l19_5 lab=out}
-T {DC block, six 30 x 30 um, 10.9 pF: -j6.3 ohm in series with the 50 ohm load, 0.07 dB} 300 30 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 530 0 0 0 {name=l18_5 lab=out}
+C {devices/lab_pin.sym} 470 0 0 0 {name=l19_5 lab=src}
+T {DC block, six 30 x 30 um, 10.9 pF: -j6.3 ohm in series with the 50 ohm load, 0.07 dB. Bottom plates on src, where the follower's low output impedance drives their 0.55 pF to substrate: on the pad side they cost 0.27 dB more gain} 300 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C30 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 120 0 0 {name=l20_0 lab=vdd}
 C {devices/lab_pin.sym} 300 180 0 0 {name=l21_0 lab=vss}
@@ -85,29 +81,30 @@ C {devices/lab_pin.sym} 660 -70 0 0 {name=l25 lab=vss}
 C {devices/capa.sym} 720 -100 0 0 {name=Cw3 value=10f m=1}
 C {devices/lab_pin.sym} 720 -130 0 0 {name=l26 lab=gate}
 C {devices/lab_pin.sym} 720 -70 0 0 {name=l27 lab=vss}
-T {wire estimates until drawn: source strap, output route to the pad, current-source gate route} 600 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 -100 0 0 {name=R10 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {devices/capa.sym} 780 -100 0 0 {name=Cp1 value="'0.05 * 6 * sw_cap_mim_ca * pow(30 + sw_cap_mim_dw * 1e6, 2)'" m=1}
+C {devices/lab_pin.sym} 780 -130 0 0 {name=l28 lab=src}
+C {devices/lab_pin.sym} 780 -70 0 0 {name=l29 lab=vss}
+T {wire estimates until drawn: source strap, output route to the pad, current-source gate route, and the DC block's bottom plates to substrate at src (5% of the six MIMs)} 600 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -300 -100 0 0 {name=R10 W=5.73 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -130 0 0 {name=ls0 lab=sum}
-C {devices/lab_pin.sym} -300 -70 0 0 {name=lg0 lab=gate_stop}
+C {devices/lab_pin.sym} -300 -70 0 0 {name=lg0 lab=snub}
 C {devices/lab_pin.sym} -320 -100 0 0 {name=lb0 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -240 -100 0 0 {name=R11 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -240 -100 0 0 {name=R11 W=5.73 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -240 -130 0 0 {name=ls1 lab=sum}
-C {devices/lab_pin.sym} -240 -70 0 0 {name=lg1 lab=gate_stop}
+C {devices/lab_pin.sym} -240 -70 0 0 {name=lg1 lab=snub}
 C {devices/lab_pin.sym} -260 -100 0 0 {name=lb1 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -180 -100 0 0 {name=R12 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -180 -100 0 0 {name=R12 W=5.73 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -130 0 0 {name=ls2 lab=sum}
-C {devices/lab_pin.sym} -180 -70 0 0 {name=lg2 lab=gate_stop}
+C {devices/lab_pin.sym} -180 -70 0 0 {name=lg2 lab=snub}
 C {devices/lab_pin.sym} -200 -100 0 0 {name=lb2 lab=vss}
-T {gate stopper, six 300 ohm bars as in sum_load, 50 ohm: without it the follower, loaded by its source capacitance and fed through the package leads, oscillated near 11 GHz in transient. 100 ohm also held it but added 1 dB of NF at ss_hot} -320 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -420 -200 0 0 {name=R13 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -420 -230 0 0 {name=ls3 lab=sum}
-C {devices/lab_pin.sym} -420 -170 0 0 {name=lg3 lab=gate_stop}
-C {devices/lab_pin.sym} -440 -200 0 0 {name=lb3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -360 -200 0 0 {name=R14 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -360 -230 0 0 {name=ls4 lab=sum}
-C {devices/lab_pin.sym} -360 -170 0 0 {name=lg4 lab=gate_stop}
-C {devices/lab_pin.sym} -380 -200 0 0 {name=lb4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 -200 0 0 {name=R15 W=5.73 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 -230 0 0 {name=ls5 lab=sum}
-C {devices/lab_pin.sym} -300 -170 0 0 {name=lg5 lab=gate_stop}
-C {devices/lab_pin.sym} -320 -200 0 0 {name=lb5 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -120 -100 0 0 {name=R13 W=5.73 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -120 -130 0 0 {name=ls3 lab=sum}
+C {devices/lab_pin.sym} -120 -70 0 0 {name=lg3 lab=snub}
+C {devices/lab_pin.sym} -140 -100 0 0 {name=lb3 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -210 0 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -210 -30 0 0 {name=l30 lab=snub}
+C {devices/lab_pin.sym} -210 30 0 0 {name=l31 lab=vss}
+T {damping at sum in place of a gate stopper: four 160 ohm bars, 40 ohm, and 0.25 pF to vss (bottom plate on vss). Without damping the follower, loaded by its source capacitance and fed through the package leads, oscillated near 11 GHz in transient. A 50 ohm stopper in series with the gate held it but was the largest noise term after sum (16% at ss_hot_lowrc). The RC shunt adds little noise at 2.3 GHz, where the capacitor is 280 ohm, and keeps the real part of the impedance at sum and rfout above 1.5 ohm from 1 to 30 GHz; 0.2 pF left only 0.5 ohm at sum in the output bench at ff_cold} -320 40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 840 -100 0 0 {name=Cw4 value=5f m=1}
+C {devices/lab_pin.sym} 840 -130 0 0 {name=l32 lab=snub}
+C {devices/lab_pin.sym} 840 -70 0 0 {name=l33 lab=vss}
