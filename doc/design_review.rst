@@ -108,11 +108,11 @@ Severity is high where a binding row would fail, medium where a budget would be 
      - With the package leads in place, the follower, loaded by its source capacitance and with its gate return through
        the leads, oscillated near 11 GHz in transient while every .ac row looked normal.
      - high
-     - A 50 ohm gate stopper in the buffer (100 ohm raised NF at ss_hot over its limit).
-     - Real part of the impedance at ``rfout`` and ``sum`` by .ac at word pair (0, 0), tt, 1 GHz to 10 THz, outside
-       CI: positive everywhere with the stopper, down to -4 ohm at ``rfout`` (15 to 19 GHz) and -10 ohm at ``sum``
-       (21 to 24 GHz) without it. In CI, the whole-circuit transients of ``power``, ``p1db`` and ``tran``. Found by
-       simulation, not by the review.
+     - First a 50 ohm gate stopper in the buffer (100 ohm raised NF at ss_hot over its limit); now an RC of 40 ohm
+       and 0.25 pF from ``sum`` to the buffer's vss, because the stopper was the largest noise term after ``sum``.
+     - ``output`` prints the least real part of the impedance at ``sum`` and ``rfout`` from 1 to 30 GHz at word pairs
+       (0, 0) and (31, 31): 2.8 and 4.4 ohm at tt, and -10.1 ohm at ff_cold with the RC taken out. In CI, the
+       whole-circuit transients of ``power``, ``p1db`` and ``tran``. Found by simulation, not by the review.
 
 Third review: the first whole circuit on the schematic
 -------------------------------------------------------

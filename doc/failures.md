@@ -13,7 +13,14 @@ ground leads, which makes a Colpitts oscillator: the real part of the impedance 
 ff_cold. A first 100 ohm stopper held the ring too, but its noise raised NF at ss_hot to 16.10 dB, over the limit.
 Checked again once the junction model below was mended, since that transient may also have held its chatter: without
 the stopper, .ac at word pair (0, 0) and tt still gives -4 ohm at rfout from 15 to 19 GHz and -10 ohm at `sum` from
-21 to 24 GHz, and with it both stay positive, so the stopper stays.
+21 to 24 GHz, and with it both stay positive, so the stopper stays. Later the stopper turned out to be the largest single noise term after `sum` (16% of the output
+noise at ss_hot_lowrc, state 8), because its noise is in series with the signal. It is replaced by an RC from `sum` to
+the buffer's vss (40 ohm of res_high_po and 0.25 pF), nearly noiseless at 2.3 GHz and damping near 15 GHz. Without any
+damping the least real part of the impedance was -4.7 ohm at `sum` (19 to 22 GHz) and -3.0 ohm at rfout (11 to 16 GHz)
+at ff_cold, word pair (0, 0); a 10 or 25 ohm drain resistor left it negative, 50 ohm cost 0.6 dB of gain, and an RC
+from the follower's source cost 0.5 dB. With the RC the least real part from 1 to 30 GHz is 2.8 ohm at `sum` and
+4.4 ohm at rfout at tt (`output` bench, which now prints both), and a 2 mA kick into `sum` rings down within 20 ns.
+Note that a kicked transient without damping also rang down: only the .ac real part tells the two apart.
 
 **I-Q span short with the leads in place.** With the dumps and the load on one vdd, the span was 86.7 to 87.5
 degrees at the first four corners, and 84.9 at ss_hot_lowrc, and word-0 isolation 20.7 to 26.8 dB. The first fix
@@ -26,6 +33,24 @@ board ground. Fix: the network returns to a ground pad of its own, vss_in, and t
 decoupling (29 pF left the isolation near 36 dB at ff_cold). Span 90.0 to 91.1 degrees and isolation 34.0 to 44.1 dB
 at the five corners, close to what `dac5` alone gives at each (35.8 dB at ss_hot_lowrc, 44.0 dB at tt). The same
 ground bounce had cost most of the gain at ss_hot_lowrc: -4.03 dB there now against -7.73 dB.
+
+**NF at the slow, hot corners.** With the network on its own ground pad, NF at state 8 was 16.11 dB at ss_hot and
+16.34 dB at ss_hot_lowrc, against 16 dB and the 15 dB design target, once each MIM's plate capacitance was counted.
+Attempts, each run with `states` (NF at ss_hot_lowrc unless named):
+
+1. Network impedance 1.5 times higher (155 ohm, 0.45 pF, w R C = 1.06 at tt), VGA coupling capacitor 4.1 down to
+   1.8 pF, steering pair L 0.25 down to 0.2 um: 1.4 dB better on the first ground arrangement. 1.3 and 2 times the
+   impedance were worse (S11 -10.2 dB at ss_hot at 2 times); a narrower steering pair (100 um) lost span.
+2. Common-source device 250 um at 6.1 mA, biased from its own reference diode fed by a pmos copy of ibias: another
+   0.3 to 0.4 dB. More current (7.0 mA) bought 0.2 dB for 3.4 mW and ran the steering pair out of headroom at ss_hot.
+3. After `sum`: the gate stopper replaced by an RC shunt (entry above), a 375 um follower with its deep n-well tied to
+   its source, the output DC block's bottom plates on the follower's source, the load 50 up to 57 ohm (the steering
+   devices keep 0.13 V out of triode at ss_hot). Together 1.2 dB. More buffer current (10 to 13 mA) bought 0.13 dB.
+4. With 1 to 3 merged: 15.15 dB at ss_hot_lowrc and 14.86 dB at ss_hot, but the span fell to 86.1 to 86.6 degrees,
+   because the DC block's plate capacitance at rfin returned the input current through the core ground again. With
+   the whole network over a deep n-well tied to its ground pad the span is back at 90.8 degrees, and NF is 16.15 dB
+   at ss_hot_lowrc and 15.42 dB at ss_hot: part of the earlier NF was the die's ground bounce driving the CS sources
+   against their gates.
 
 **Buffer current collapsed at the largest summed current.** With a standard-Vt follower, `src` sat at 0.33 V at word
 pair (31, 31), and the 0.15 um current source fell to 6.2 mA at tt and 4.7 mA at ss_cold. Fix: a low-Vt follower of
@@ -74,7 +99,13 @@ above), a few mV at rfout, falls partly into the 2.3 GHz bin and moves a 6 mV ca
 at -20 dBm, and the bench fails unless its small-signal gain is within 0.5 dB of the .ac gain of the same pair
 (0.14 dB at tt). The chatter itself is fixed since.
 
+**Weak pmos mirror in the VGA bias.** With 4/1 um units the pmos copy of ibias needed 1.38 V, which pushed the copy
+into triode and gave 4.09 mA per VGA instead of about 6. Fix: 8/0.5 um units and no drain resistor.
+
 ## Benches and tools
+
+**Stale netlists.** `make netlists` keeps a netlist that is newer than its schematic, so a netlist copied in by hand
+survives a schematic edit. Runs that compare variants must `touch xschem/*.sch` first.
 
 **Supply power taken at one word pair.** The power bench ran at word pair (16, 16) alone, on the ground that the
 steering keeps each VGA's current fixed. The buffer's current is not: it follows the level of `sum`. At tt the
