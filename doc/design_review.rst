@@ -135,9 +135,10 @@ that the ranges allow, and one reviewer who had no part in the changes worked th
        missed gain (-7.73 dB against -8), with a span of 84.9 degrees and states 14 and 15 on one pair.
      - high
      - The case is a corner of its own, ss_hot_lowrc. Most of the lost gain was the die's ground bounce (finding 25
-       below): with the network on its own ground pad the least gain there is -4.03 dB and NF 16.34 dB. The rest of
-       the NF margin is listed in ``doc/failures.md`` with its attempts.
-     - Every row at ss_hot_lowrc in CI; ``nf`` stands in ``signoff/pending`` while it misses.
+       below). The rest came from the noise work recorded in ``doc/failures.md``: the gate stopper replaced by an RC
+       at ``sum``, a wider follower and CS device, the network at 1.65 times its first impedance with w R C = 1.17,
+       a 3.2 pF coupling capacitor and a 0.15 um steering pair. NF 14.72 dB and least gain -1.94 dB there.
+     - Every row at ss_hot_lowrc in CI.
    * - 17
      - The I-Q span was 86.7 to 87.5 degrees before, so state 15 was 2 to 5 degrees short.
      - high
@@ -156,7 +157,8 @@ that the ranges allow, and one reviewer who had no part in the changes worked th
      - medium
      - Design target of 1 dB of NF margin at every corner on the schematic, with the MIM plate capacitances in the wire
        estimates.
-     - ``nf`` at every corner; on the extracted core once it is drawn.
+     - ``nf`` at every corner, 11.5 to 14.9 dB on the schematic (``states`` runs of the commit that sized the network
+       at 170 ohm); on the extracted core once it is drawn.
    * - 20
      - The planted fault is a patch of the ``xvga_q`` line of ``spice/core.spice``, which the supply change rewrites.
      - high

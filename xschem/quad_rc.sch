@@ -17,36 +17,36 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -260 0 1 0 {name=C11 model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} -230 0 0 0 {name=l1_1 lab=split}
 C {devices/lab_pin.sym} -290 0 0 0 {name=l2_1 lab=rfin}
 T {DC block, 3.6 pF: -j19 ohm, tuned out by the 5.0 nH input coil. Bottom plates on rfin: their 180 fF to substrate is the shunt arm of an L match with the coil, which lifts the network's impedance level} -380 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -140 -100 0 0 {name=R1 W=5.73 L=9.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -140 -100 0 0 {name=R1 W=5.73 L=10.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -140 -130 0 0 {name=lri1 lab=split}
 C {devices/lab_pin.sym} -140 -70 0 0 {name=lrim1 lab=outi}
 C {devices/lab_pin.sym} -160 -100 0 0 {name=lrib1 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -80 -100 0 0 {name=R2 W=5.73 L=9.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -80 -100 0 0 {name=R2 W=5.73 L=10.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -80 -130 0 0 {name=lri2 lab=split}
 C {devices/lab_pin.sym} -80 -70 0 0 {name=lrim2 lab=outi}
 C {devices/lab_pin.sym} -100 -100 0 0 {name=lrib2 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -20 -100 0 0 {name=R3 W=5.73 L=9.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -20 -100 0 0 {name=R3 W=5.73 L=10.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 -130 0 0 {name=lri3 lab=split}
 C {devices/lab_pin.sym} -20 -70 0 0 {name=lrim3 lab=outi}
 C {devices/lab_pin.sym} -40 -100 0 0 {name=lrib3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 40 -100 0 0 {name=R4 W=5.73 L=9.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 40 -100 0 0 {name=R4 W=5.73 L=10.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 40 -130 0 0 {name=lri4 lab=split}
 C {devices/lab_pin.sym} 40 -70 0 0 {name=lrim4 lab=outi}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=lrib4 lab=vss}
-T {RC branch series R: four 620 ohm bars in parallel (155 ohm). At 1.5 times the first cut's impedance level the gates sit higher against the fixed VGA and summer noise; 1.75 times gains under 0.1 dB more, and at 2 times S11 falls to -10.7 dB} -160 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -140 100 0 0 {name=R5 W=5.73 L=9.9 model=res_high_po spiceprefix=X mult=1}
+T {RC branch series R: four 680 ohm bars in parallel (170 ohm), 1.65 times the first cut. A higher level lifts the gates against the VGA and summer noise until S11 runs out (-14.5 dB at ss_hot here, -13.1 dB at 1.8 times). With the capacitors it also sets w R C = 1.17 at tt, on purpose: the CR branch is the weak one at low passives, where NF is worst} -160 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -140 100 0 0 {name=R5 W=5.73 L=10.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -140 70 0 0 {name=lrq5 lab=outq}
 C {devices/lab_pin.sym} -140 130 0 0 {name=lrqm5 lab=vss}
 C {devices/lab_pin.sym} -160 100 0 0 {name=lrqb5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -80 100 0 0 {name=R6 W=5.73 L=9.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -80 100 0 0 {name=R6 W=5.73 L=10.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -80 70 0 0 {name=lrq6 lab=outq}
 C {devices/lab_pin.sym} -80 130 0 0 {name=lrqm6 lab=vss}
 C {devices/lab_pin.sym} -100 100 0 0 {name=lrqb6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -20 100 0 0 {name=R7 W=5.73 L=9.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -20 100 0 0 {name=R7 W=5.73 L=10.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 70 0 0 {name=lrq7 lab=outq}
 C {devices/lab_pin.sym} -20 130 0 0 {name=lrqm7 lab=vss}
 C {devices/lab_pin.sym} -40 100 0 0 {name=lrqb7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 40 100 0 0 {name=R8 W=5.73 L=9.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 40 100 0 0 {name=R8 W=5.73 L=10.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 40 70 0 0 {name=lrq8 lab=outq}
 C {devices/lab_pin.sym} 40 130 0 0 {name=lrqm8 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=lrqb8 lab=vss}
@@ -54,7 +54,7 @@ T {CR branch shunt R: the same four bars, to vss like every shunt and DC return}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=C2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -130 0 0 {name=l3 lab=outi}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=l4 lab=vss}
-T {RC shunt C, 0.45 pF: w R C = 1.06 at tt. The VGA loads are equal on both outputs, so they drop out of the I/Q ratio, which is j w R C. Set 0.5 dB above unity because the CR branch is the weak one at low passives, the worst NF corner} 220 -100 0 0 0.2 0.2 {}
+T {RC shunt C, 0.45 pF: w R C = 1.17 at tt with the 170 ohm bars. The VGA loads are equal on both outputs, so they drop out of the I/Q ratio, which is j w R C. Set 1.4 dB above unity because the CR branch is the weak one at low passives, the worst NF corner} 220 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 1 0 {name=C3 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 230 100 0 0 {name=l5 lab=outq}
 C {devices/lab_pin.sym} 170 100 0 0 {name=l6 lab=split}

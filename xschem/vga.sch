@@ -12,10 +12,10 @@ C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=dump}
 C {devices/ipin.sym} -400 -80 0 0 {name=p5 lab=sp}
 C {devices/ipin.sym} -400 -50 0 0 {name=p6 lab=sn}
 C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 1 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 1 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -170 0 0 0 {name=l1 lab=gate}
 C {devices/lab_pin.sym} -230 0 0 0 {name=l2 lab=in}
-T {1.8 pF, about 4x the gate load of the 250 um CS with Miller (about 0.4 pF). Bottom plate on the network side, where its 90 fF to substrate loads the network less than a gate would. With plates counted, 4.1 pF cost 0.5 dB of NF at ss_hot against this value, and 1.25 pF 0.06 dB} -280 30 0 0 0.2 0.2 {}
+T {3.2 pF, about 8x the gate load of the 250 um CS with Miller (about 0.4 pF). Bottom plate on the network side, where its 160 fF to substrate loads the network less than a gate would. With the network on its own ground this value beats 1.8 pF by 0.3 dB of NF at ss_hot_lowrc, and 4.1 pF is 0.1 dB worse again} -280 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -100 -100 0 0 {name=R1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 -130 0 0 {name=l3 lab=vbg}
 C {devices/lab_pin.sym} -100 -70 0 0 {name=l4 lab=gate}
@@ -27,17 +27,17 @@ C {devices/lab_pin.sym} 20 70 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l9 lab=vss}
 T {100 x 2.5 um, 50 times the two-finger vbg diode, 6.1 mA. Wider at nearly the same current lowers the gate-referred noise more than its extra gate load costs: 150 um gave 0.35 dB more NF at ss_hot_lowrc. The current moves with the word, because the DAC common mode moves the drain of this short device} 40 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=M2 W=150 L=0.2 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=M2 W=150 L=0.15 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l10 lab=sp}
 C {devices/lab_pin.sym} -80 -30 0 0 {name=l11 lab=out}
 C {devices/lab_pin.sym} -80 30 0 0 {name=l12 lab=tail}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M3 W=150 L=0.2 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M3 W=150 L=0.15 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l14 lab=sn}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l15 lab=dump}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l16 lab=tail}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l17 lab=vss}
-T {steering pair, 60 x 2.5 um at L = 0.2 each. L = 0.25 gave 0.25 deg less I-Q angle move but 0.4 dB more NF and a weaker word-0 isolation; narrower pairs lose isolation and span} -140 -60 0 0 0.2 0.2 {}
+T {steering pair, 60 x 2.5 um at L = 0.15 each. The shortest channel has the least gate capacitance at the tail for its gm, so the tail pole costs the CS least: 0.6 dB less NF at ss_hot_lowrc than L = 0.2, at a larger I-Q angle move over the words. Narrower pairs lose isolation and span} -140 -60 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 100 0 0 {name=Cw1 value=15f m=1}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l18 lab=tail}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l19 lab=vss}
@@ -48,7 +48,7 @@ C {devices/capa.sym} 320 100 0 0 {name=Cw3 value=10f m=1}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l22 lab=gate}
 C {devices/lab_pin.sym} 320 130 0 0 {name=l23 lab=vss}
 T {wire estimates until drawn: tail strap, route to sum, gate route} 200 150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 380 100 0 0 {name=Cp1 value=90f m=1}
+C {devices/capa.sym} 380 100 0 0 {name=Cp1 value=160f m=1}
 C {devices/lab_pin.sym} 380 70 0 0 {name=l24 lab=in}
 C {devices/lab_pin.sym} 380 130 0 0 {name=l25 lab=vss}
 T {MIM bottom plate to substrate, 5% of C1} 380 150 0 0 0.2 0.2 {}

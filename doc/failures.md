@@ -51,6 +51,12 @@ Attempts, each run with `states` (NF at ss_hot_lowrc unless named):
    the whole network over a deep n-well tied to its ground pad the span is back at 90.8 degrees, and NF is 16.15 dB
    at ss_hot_lowrc and 15.42 dB at ss_hot: part of the earlier NF was the die's ground bounce driving the CS sources
    against their gates.
+5. On that ground, a sweep of one size at a time at ss_hot_lowrc (NF from 16.15 dB): coupling capacitor 3.2 pF
+   15.83, 4.1 pF 15.94, 1.15 pF 16.46; CS device 350 um 15.51 but word-0 isolation 32.7 dB, 300 um 15.77; steering pair
+   100 um 15.68 (isolation 31.3 dB), L = 0.15 um 15.53. Together, L = 0.15 um and 3.2 pF gave 15.20 dB, and network
+   bars 10 percent longer (170 ohm, w R C = 1.17 at tt) 14.72 dB; 20 percent longer was worse at ss_hot (15.09 dB, S11
+   -13.1 dB) and a 60 ohm load added nothing. Kept: NF 11.5 to 14.9 dB at the five corners, the worst 14.87 dB at
+   ss_hot.
 
 **Buffer current collapsed at the largest summed current.** With a standard-Vt follower, `src` sat at 0.33 V at word
 pair (31, 31), and the 0.15 um current source fell to 6.2 mA at tt and 4.7 mA at ss_cold. Fix: a low-Vt follower of
