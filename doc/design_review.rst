@@ -211,15 +211,14 @@ before the runs below and one after, and worked it by hand. Their faults, kept a
        source) against board ground, and the follower copies ``sum`` against board ground.
      - high
      - The network's shunt elements and DC returns go to a ground pad of their own, vss_in (0.25 nH, 0.03 ohm). Span
-       90.0 to 91.1 degrees at the five corners.
-     - Row ``iq_span``; fault ``network_return_on_vss.patch`` (span 87.6 degrees at tt).
+       90.16 to 90.31 degrees at the five corners (clean-clone CI run of commit 5706660).
+     - Row ``iq_span``; fault ``network_return_on_vss.patch`` (span 87.2 degrees at tt on commit 5706660).
    * - 26
      - With 29 pF on the dump pad about a fifth of the dumped current still returned through the vss down-bond: by hand
        -36 dB of word-0 isolation; run: 35.9 dB at ff_cold.
      - medium
-     - 32 plates, 58 pF, on the dump pad. Isolation 34.0 dB (ss_hot_lowrc, where ``dac5`` alone gives 35.8 dB) to
-       44.1 dB (ss_hot).
-     - Row ``word0_isolation`` (at least 33 dB) at every corner; fault ``dump_on_vdd.patch`` (27.2 dB at tt).
+     - 32 plates, 58 pF, on the dump pad. Isolation 36.5 dB (ss_hot_lowrc) to 38.5 dB (tt) in the clean-clone CI run of commit 5706660.
+     - Row ``word0_isolation`` (at least 33 dB) at every corner; fault ``dump_on_vdd.patch`` (29.2 dB at tt on commit 5706660).
    * - 27
      - A model built from blocks on ideal supplies misses the span (91.3 degrees at tt against 89.9 with ideal leads),
        1.4 degrees at state 15 alone, and has no term for the state-dependent currents in the shared pads.

@@ -31,7 +31,7 @@ isolation 40.7 dB. The network returned the RF input current to the core vss, so
 die, `sum` included, by 19 mV (1 V source) against board ground in every state, and the follower copies `sum` against
 board ground. Fix: the network returns to a ground pad of its own, vss_in, and the dumps to vdd_dump with 58 pF of
 decoupling (29 pF left the isolation near 36 dB at ff_cold). Span 90.0 to 91.1 degrees and isolation 34.0 to 44.1 dB
-at the five corners, close to what `dac5` alone gives at each (35.8 dB at ss_hot_lowrc, 44.0 dB at tt). The same
+at the five corners (clean-clone CI run of commit e760793), close to what `dac5` alone gives at each (35.8 dB at ss_hot_lowrc, 44.0 dB at tt). The same
 ground bounce had cost most of the gain at ss_hot_lowrc: -4.03 dB there now against -7.73 dB.
 
 **NF at the slow, hot corners.** With the network on its own ground pad, NF at state 8 was 16.11 dB at ss_hot and
