@@ -103,9 +103,23 @@ def environment():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "folder": Path(os.environ.get("SIGNOFF_DIR", ".")),
         "seed": seed,
-        "label": corner + (f" sample {seed}" if seed else ""),
+        "label": corner + moved(corner, os.environ) + (f" sample {seed}" if seed else ""),
         "conditions": conditions(os.environ),
     }
+
+
+def moved(corner, environment):
+    """' at 85 C, 1.71 V' where the run's temperature or supply differs from the locked corner's, else ''."""
+    from ramvsum.corners import locked
+
+    try:
+        base = {entry["name"]: entry for entry in locked()}.get(corner)
+        temp, vdd = float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        return ""
+    if base is None or (temp == float(base["temp"]) and vdd == float(base["vdd"])):
+        return ""
+    return f" at {temp:g} C, {vdd:g} V"
 
 
 def conditions(environment):

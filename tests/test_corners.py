@@ -49,3 +49,12 @@ def test_the_project_lock_reads(tmp_path):
         corners.locked(broken)
     with pytest.raises(MeasurementError):
         corners.locked(tmp_path / "missing.toml")
+
+
+def test_a_label_names_a_moved_temperature_or_supply():
+    from ramvsum import bench
+    assert bench.moved("ss_cold", {"SIGNOFF_TEMP": "-40", "SIGNOFF_VDD": "1.71"}) == ""
+    assert bench.moved("ss_cold", {"SIGNOFF_TEMP": "0", "SIGNOFF_VDD": "1.71"}) == " at 0 C, 1.71 V"
+    assert bench.moved("ss_cold", {"SIGNOFF_TEMP": "-40", "SIGNOFF_VDD": "1.8"}) == " at -40 C, 1.8 V"
+    assert bench.moved("ff_hot_lowrc", {"SIGNOFF_TEMP": "85", "SIGNOFF_VDD": "1.71"}) == ""
+    assert bench.moved("tt", {"SIGNOFF_TEMP": "warm"}) == ""
