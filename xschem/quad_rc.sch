@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} -330 0 0 0 {name=l2 lab=rfin}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -260 0 1 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -230 0 0 0 {name=l1_1 lab=split}
 C {devices/lab_pin.sym} -290 0 0 0 {name=l2_1 lab=rfin}
-T {DC block, 3.6 pF: -j19 ohm, tuned out by the 5.0 nH input coil. Bottom plates on rfin: their 180 fF to substrate is the shunt arm of an L match with the coil, which lifts the network's impedance level} -380 30 0 0 0.2 0.2 {}
+T {DC block, 3.6 pF: -j19 ohm, tuned out by the 5.0 nH input coil. Bottom plates on rfin: their 180 fF, to the deep n-well under the network, is the shunt arm of an L match with the coil, which lifts the network's impedance level} -380 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -140 -100 0 0 {name=R1 W=5.73 L=10.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -140 -130 0 0 {name=lri1 lab=split}
 C {devices/lab_pin.sym} -140 -70 0 0 {name=lrim1 lab=outi}

@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 80 0 0 0 {name=l14 lab=sn}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l15 lab=dump}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l16 lab=tail}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l17 lab=vss}
-T {steering pair, 60 x 2.5 um at L = 0.15 each. The shortest channel has the least gate capacitance at the tail for its gm, so the tail pole costs the CS least: 0.6 dB less NF at ss_hot_lowrc than L = 0.2, at a larger I-Q angle move over the words. Narrower pairs lose isolation and span} -140 -60 0 0 0.2 0.2 {}
+T {steering pair, 60 x 2.5 um at L = 0.15 each. The shortest channel gave 0.6 dB less NF at ss_hot_lowrc than L = 0.2 (states runs), at a larger I-Q angle move over the words. Narrower pairs lose isolation and span} -140 -60 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 100 0 0 {name=Cw1 value=15f m=1}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l18 lab=tail}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l19 lab=vss}
