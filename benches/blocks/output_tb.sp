@@ -167,7 +167,7 @@ while p < pairs
 end
 
 * every pair must have solved
-if vecmax(zdd_ohm) > 1e29 or vecmax(gain_db) > 1e29 or vecmax(sat_margin) > 1e29 or vecmax(out_re_ohm) > 1e29
+if vecmax(zdd_ohm) > 1e29 or vecmax(gain_db) > 1e29 or vecmax(sat_margin) > 1e29 or vecmax(sum_re_ohm) > 1e29 or vecmax(out_re_ohm) > 1e29
   echo "output_tb: a word pair failed to solve"
   quit 1
 end
