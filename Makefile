@@ -8,6 +8,7 @@ VDD ?=
 
 CELLS := quad_rc vga sum_load dump_decap buffer dac5 bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORE_LEAVES := quad_rc vga sum_load dump_decap
 CONFIGS := $(wildcard signoff/*.toml)
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
@@ -24,7 +25,11 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -m pip install --quiet -e ".[test]"
 	touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/core.spice
+
+# the core's schematic for its own configuration: its level and its four leaves in one file
+build/netlist/core.spice: spice/core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+	cat $^ > $@
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
