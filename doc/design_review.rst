@@ -250,6 +250,16 @@ before the runs below and one after, and worked it by hand. Their faults, kept a
      - low
      - The bodies go to the core vss and only the terminals to vss_in (quad_rc's ``sub`` pin).
      - LVS of the drawn core.
+   * - 34
+     - All three planted circuit faults patched the core netlist. With the extracted core in its place, the patched
+       netlist would no longer be simulated and the rows would pass on the patched copy.
+     - high
+     - The faults patch the top netlist, which stays schematic: the Q DAC on the I word's bits, the core's dump port on
+       the buffer's supply pad, the core's network ground port on vss. The core's dump port on vdd, the slip nearest
+       to the old supply fault, was run and is not planted: 35.5 dB at tt and 32.1 dB at ss_hot_lowrc on a patched copy
+       of b67d1c1, because the dump decoupling then joins the load's.
+     - The faults check, 3 of 3 caught on the schematic core (``signoff run --only faults`` on b67d1c1 with the new
+       patches, 236 s).
 
 The reviewers found no fault in the DC drops per pad, the steering headroom on the dump pad, the noise of the new
 leads (0.003 dB), the supply power, mismatch, S11 with the input's down-bond (at most 0.036 of reflection) and the

@@ -124,9 +124,14 @@ passes only if a row that passes on the design fails on the copy.
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/vga_q_on_i_output.patch` | the Q VGA wired to the network's I output in `spice/core.spice` | row `phase_rms` (49.6 deg at tt on a patched copy of 5706660) |
-| `tests/faults/dump_on_vdd.patch` | both VGAs dumping into the core's vdd again | row `word0_isolation` (29.2 dB at tt on a patched copy of 5706660) |
-| `tests/faults/network_return_on_vss.patch` | the network returned to the core's vss instead of vss_in | row `iq_span` (87.2 deg at tt on a patched copy of 5706660) |
+| `tests/faults/q_dac_on_i_bits.patch` | the Q DAC on the I word's bits in `spice/ramvsum.spice` | row `phase_rms` (31.4 deg at tt on a patched copy of b67d1c1) |
+| `tests/faults/dump_on_vdd_buf.patch` | the core's dump port on the buffer's supply pad | row `word0_isolation` (17.2 dB at tt on a patched copy of b67d1c1) |
+| `tests/faults/network_return_on_vss.patch` | the core's network ground port on vss instead of vss_in | row `iq_span` (87.2 deg at tt on a patched copy of b67d1c1) |
+
+The faults patch the top netlist, which stays schematic when the core is drawn. The core's dump port on vdd, the
+slip nearest to the first supply fault, leaves word-0 isolation at 35.5 dB at tt and 32.1 dB at ss_hot_lowrc on a
+patched copy of b67d1c1: the dump decoupling then joins the load's, so it is caught at one corner only and is not
+planted.
 
 ## Layout of the repository
 
