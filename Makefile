@@ -7,13 +7,15 @@ TEMP ?=
 VDD ?=
 
 CELLS := quad_rc vga sum_load dump_decap buffer dac5 bias
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_LEAVES := quad_rc vga sum_load dump_decap
 CONFIGS := $(wildcard signoff/*.toml)
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists rtl test check states crossings clean
+.PHONY: all setup netlists rtl test check states crossings blocks core layout clean
 
 all: netlists rtl
 
@@ -37,6 +39,29 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@
 	@! grep -nE '\bnet[0-9]+\b' $@ || { echo "$@: a device pin reaches no label"; rm -f $@; exit 1; }
 
+# the drawn core: Magic writes the GDS, signoff extracts it, and the fingers are folded for the whole-circuit runs
+layout: build/folded/core.spice
+
+build/gds/core.gds: layout/core.tcl
+	rm -rf build/mag
+	@mkdir -p build/mag build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null > build/mag/magic.log 2>&1
+	@! grep -n "Error" build/mag/magic.log || { echo "layout/core.tcl: Magic stopped on an error"; rm -f $@; exit 1; }
+	@test -s $@
+
+build/extracted/core.spice: build/gds/core.gds build/netlist/core.spice signoff/core.toml
+	signoff extract signoff/core.toml core
+	@test -s $@
+
+build/folded/core.spice: build/extracted/core.spice ramvsum/fold.py $(VENV)/.done
+	$(PY) -m ramvsum.fold $< $@
+
+core: setup netlists build/folded/core.spice
+	signoff run signoff/core.toml
+
+doc/core.png: build/gds/core.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@ 800 640
+
 rtl: build/rtl/phase_table.vvp
 
 build/rtl/phase_table.vvp: rtl/phase_table.sv
@@ -46,7 +71,8 @@ build/rtl/phase_table.vvp: rtl/phase_table.sv
 test: setup
 	$(PY) -m pytest -q tests
 
-check: test netlists rtl
+check: test netlists rtl build/folded/core.spice
+	$(PY) -m ramvsum.matching build/extracted/core.spice
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -54,12 +80,16 @@ check: test netlists rtl
 	done
 
 # the 16 states at one corner: a locked corner's name, or a process (tt, ss, ff) with TEMP and VDD
-states: setup netlists
+states: setup netlists build/folded/core.spice
 	$(PY) -m ramvsum.at_corner states "$(CORNER)" "$(TEMP)" "$(VDD)"
 
 clean:
 	rm -rf build
 
+# block design benches on the schematic leaves, at one corner
+blocks: setup netlists
+	signoff sim benches/blocks/blocks.toml frontend output dac5 bias --corner $(CORNER)
+
 # block benches and states once at the crossings beyond the locked corners, recorded in doc/crossings.md
-crossings: setup netlists rtl
+crossings: setup netlists rtl build/folded/core.spice
 	$(PY) -m ramvsum.crossings

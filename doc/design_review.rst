@@ -250,6 +250,23 @@ before the runs below and one after, and worked it by hand. Their faults, kept a
      - low
      - The bodies go to the core vss and only the terminals to vss_in (quad_rc's ``sub`` pin).
      - LVS of the drawn core.
+   * - 32
+     - Magic's 5% of a MIM is top plate to bottom plate, in parallel with the MIM, and a bottom plate gives about 1%
+       to what lies below. The schematic's 180 fF at rfin, used as the match's shunt arm, and 160 fF on each network
+       output would shrink to a few tens of fF once drawn (S11 about -10 dB by hand).
+     - high
+     - Every wire and plate estimate left the core's leaves; the buffer's plate estimate is 1% of its MIMs. The shunt
+       arm is a real 8.5 um MIM from rfin to vss_in, and the coil was chosen again from a sweep on the extracted core:
+       5.5 nH (S11 at tt -20.8 dB; -16.3 dB at 5.0 nH and -19.9 dB at 6.0 nH, ``signoff sim signoff/core.toml core
+       --at lcoil=...``).
+     - ``core_s11`` and ``s11`` on the extracted core at five corners (signoff run on the commit that drew the core).
+   * - 33
+     - quad_rc held a hand-written ps2dn diode for its deep n-well, which Magic extracts only under the photodiode
+       layer, so LVS would find it in the schematic alone.
+     - high
+     - The diode and quad_rc's ``sub`` pin are gone; the well is drawn with the kit's recipe and extracted as
+       capacitance (1.34 pF from vss_in to vss).
+     - LVS of the core (``signoff run signoff/core.toml``).
    * - 34
      - All three planted circuit faults patched the core netlist. With the extracted core in its place, the patched
        netlist would no longer be simulated and the rows would pass on the patched copy.
@@ -260,6 +277,36 @@ before the runs below and one after, and worked it by hand. Their faults, kept a
        of b67d1c1, because the dump decoupling then joins the load's.
      - The faults check, 3 of 3 caught on the schematic core (``signoff run --only faults`` on b67d1c1 with the new
        patches, 236 s).
+   * - 35
+     - With ``core`` configured, decks that include ``spice/core.spice`` would hold two definitions of it, and the
+       block benches instantiate leaves that leave the cell list.
+     - high
+     - ``ramvsum/bench.py`` includes a level only where the configured netlist does not define its subcircuit, and
+       ``states`` prints ``mos_devices`` (55 folded, 489 unfolded) and ``core_wiring_ff``, the capacitance inside the core's definition, which is zero on the schematic core.
+       The block benches run on the schematic leaves from ``benches/blocks/blocks.toml`` (``make blocks``), outside CI.
+     - ``states`` output in CI.
+   * - 36
+     - 20 fF from a gate or network output to ``sum`` would cost about 10 dB of word-0 isolation.
+     - medium
+     - ``sum`` runs on the axis away from both gates and outputs (0.002 fF gate to sum, 0 fF output to sum). The
+       larger path was the steering pair's tail-to-sum coupling, 17.6 fF per VGA (33.1 dB at ss_hot), cut to 2.0 fF
+       by split contacts and a vss strip between the straps (37.4 dB).
+     - ``word0_isolation`` on the extracted core; ``ramvsum/matching.py`` in CI and as the layout fault's command.
+   * - 37
+     - Magic writes one device per finger (440 nfets in the core), which would make ``tran`` and the mismatch runs
+       slow.
+     - medium
+     - The whole-circuit rows run on ``build/folded/core.spice``, written by ``ramvsum/fold.py`` from the extracted
+       netlist with each device's fingers folded into one instance (nf, total W and diffusion), every capacitor kept.
+       ``states`` at tt took 14 s folded against 92 s unfolded; the folded netlist gave 0.2 dB more NF and 0.2 dB
+       less gain at tt.
+     - CI wall time; ``tests/test_fold.py``.
+   * - 38
+     - The follower's damping at ``sum`` was set against the schematic's capacitance there.
+     - low
+     - The stability bench on the extracted core found -0.10 ohm at ``sum`` near 6.4 GHz at tt; the damper's
+       capacitor went from 0.25 to 0.35 pF.
+     - Project rows ``stability`` and ``stability_sum`` (at least 0 ohm) at five corners.
 
 The reviewers found no fault in the DC drops per pad, the steering headroom on the dump pad, the noise of the new
 leads (0.003 dB), the supply power, mismatch, S11 with the input's down-bond (at most 0.036 of reflection) and the

@@ -4,14 +4,14 @@ import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("quad_rc", "vga", "sum_load", "dump_decap", "buffer", "dac5", "bias")
+CELLS = ("core", "buffer", "dac5", "bias")
 LEVELS = ("spice/core.spice", "spice/ramvsum.spice")
 
 FREQUENCY = 2.3e9
 R_PORT = 50.0
 
 # input coil, off chip: resonates the network's capacitive input with its DC block
-L_COIL = 5.0e-9
+L_COIL = 5.5e-9
 Q_COIL = 10.0
 
 # package: a bond wire on each supply pad, down-bonds on each ground pad
@@ -41,14 +41,61 @@ def word_levels(word, vdd):
     return [vdd if (word >> bit) & 1 else 0.0 for bit in range(BITS - 1, -1, -1)]
 
 
+def defined_subcircuits(text):
+    """Names of the subcircuits that a SPICE text defines, lower case."""
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
 def includes(netlist=None, root=ROOT):
-    """The leaf cells (signoff's netlist, or the xschem netlists) and the SPICE levels above."""
+    """The configured cells (signoff's netlist, or the xschem netlists) and only the SPICE levels above them.
+
+    A level whose subcircuit the netlist already defines is left out: with the drawn core configured, its
+    extracted netlist stands in for spice/core.spice.
+    """
     if netlist:
         lines = [f".include {netlist}"]
+        defined = defined_subcircuits(Path(netlist).read_text())
     else:
         lines = [f".include {root}/build/netlist/{cell}.spice" for cell in CELLS]
-    lines += [f".include {root}/{level}" for level in LEVELS]
+        defined = set()
+    for level in LEVELS:
+        if not defined_subcircuits((Path(root) / level).read_text()) & defined:
+            lines.append(f".include {root}/{level}")
     return "\n".join(lines)
+
+
+def deck_texts(netlist, root=ROOT):
+    return [Path(line.split(None, 1)[1]).read_text() for line in includes(netlist, root).splitlines()]
+
+
+def mos_count(netlist, root=ROOT):
+    """MOS devices in the deck that includes() writes."""
+    count = 0
+    for text in deck_texts(netlist, root):
+        for line in text.splitlines():
+            words = line.lower().split()
+            if words and words[0][0] in "xm" and any("__nfet_" in w or "__pfet_" in w for w in words[1:]):
+                count += 1
+    return count
+
+
+def core_wiring_ff(netlist, root=ROOT):
+    """Capacitors inside the core's definition in the deck, in fF: the extracted core's wiring, zero on its schematic."""
+    total = 0.0
+    for text in deck_texts(netlist, root):
+        inside = False
+        for line in text.splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                inside = len(words) > 1 and words[1].lower() == "core"
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0][0] in "cC" and len(words) >= 4:
+                total += float(words[3]) * 1e15
+    return total
 
 
 def circuit(vdd, bits_from_sources=True, source="vs src 0 dc 0 ac 1"):

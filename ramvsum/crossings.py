@@ -6,13 +6,16 @@ import tomllib
 
 from ramvsum.bench import ROOT
 
-CONFIG = "crossings/ramvsum.toml"
-BENCHES = ("frontend", "output", "dac5", "bias", "states")
+# block benches on the schematic leaves, whole-circuit benches on the extracted core
+RUNS = (("crossings/blocks.toml", ("frontend", "output", "dac5", "bias")),
+        ("crossings/ramvsum.toml", ("states", "stability")))
+BENCHES = tuple(bench for _, benches in RUNS for bench in benches)
+CORNERS = "crossings/corners.toml"
 DOC = ROOT / "doc" / "crossings.md"
 SUMMARY = re.compile(r"^(\w+) ([^\s:]+)(?: [^:]*)?: (.*)$")
 
 
-def crossing_corners(path=ROOT / CONFIG):
+def crossing_corners(path=ROOT / CORNERS):
     with open(path, "rb") as stream:
         return tomllib.load(stream)["corner"]
 
@@ -45,10 +48,13 @@ def commit():
 
 
 def run(corner):
-    out = ROOT / "build" / "crossings" / corner
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0", "--out", str(out)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return done.stdout + done.stderr
+    output = ""
+    for config, benches in RUNS:
+        out = ROOT / "build" / "crossings" / corner / config.split("/")[-1].removesuffix(".toml")
+        command = ["signoff", "sim", config, *benches, "--corner", corner, "--samples", "0", "--out", str(out)]
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        output += done.stdout + done.stderr
+    return output
 
 
 def write(sections, revision):
@@ -56,9 +62,10 @@ def write(sections, revision):
     lines = [
         "# Crossings",
         "",
-        "Written by `make crossings` (`ramvsum/crossings.py`), which runs each block bench and `states` once with",
-        "`signoff sim` at the crossings that the specification's ranges allow beyond the locked corners, on the",
-        f"schematic of commit {revision}. Figures are as the benches printed them; the row lines are signoff's.",
+        "Written by `make crossings` (`ramvsum/crossings.py`), which runs each block bench, `states` and `stability`",
+        "once with `signoff sim` at the crossings that the specification's ranges allow beyond the locked corners, on",
+        f"commit {revision}: the block benches on the schematic leaves, the whole-circuit benches on the extracted",
+        "core. Figures are as the benches printed them; the row lines are signoff's.",
         "",
         "| crossing | devices, supply, temperature, passives |",
         "|---|---|",

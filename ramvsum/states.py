@@ -153,6 +153,8 @@ def main():
         return 1
     report(figures, record, label, signoff["conditions"])
     print(f"{whole.runs} whole-circuit analyses in one session")
+    print(f"mos_devices = {bench.mos_count(signoff['netlist'])}")
+    print(f"core_wiring_ff = {bench.core_wiring_ff(signoff['netlist']):.1f}")
     return 0
 
 

@@ -81,10 +81,10 @@ C {devices/lab_pin.sym} 660 -70 0 0 {name=l25 lab=vss}
 C {devices/capa.sym} 720 -100 0 0 {name=Cw3 value=10f m=1}
 C {devices/lab_pin.sym} 720 -130 0 0 {name=l26 lab=gate}
 C {devices/lab_pin.sym} 720 -70 0 0 {name=l27 lab=vss}
-C {devices/capa.sym} 780 -100 0 0 {name=Cp1 value="'0.05 * 6 * sw_cap_mim_ca * pow(30 + sw_cap_mim_dw * 1e6, 2)'" m=1}
+C {devices/capa.sym} 780 -100 0 0 {name=Cp1 value="'0.01 * 6 * sw_cap_mim_ca * pow(30 + sw_cap_mim_dw * 1e6, 2)'" m=1}
 C {devices/lab_pin.sym} 780 -130 0 0 {name=l28 lab=src}
 C {devices/lab_pin.sym} 780 -70 0 0 {name=l29 lab=vss}
-T {wire estimates until drawn: source strap, output route to the pad, current-source gate route, and the DC block's bottom plates to substrate at src (5% of the six MIMs)} 600 -30 0 0 0.2 0.2 {}
+T {wire estimates until drawn: source strap, output route to the pad, current-source gate route, and the DC block's bottom plates to substrate at src (about 1% of the six MIMs)} 600 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -300 -100 0 0 {name=R10 W=5.73 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -130 0 0 {name=ls0 lab=sum}
 C {devices/lab_pin.sym} -300 -70 0 0 {name=lg0 lab=snub}
@@ -101,10 +101,10 @@ C {sky130_fd_pr/res_high_po.sym} -120 -100 0 0 {name=R13 W=5.73 L=1.5 model=res_
 C {devices/lab_pin.sym} -120 -130 0 0 {name=ls3 lab=sum}
 C {devices/lab_pin.sym} -120 -70 0 0 {name=lg3 lab=snub}
 C {devices/lab_pin.sym} -140 -100 0 0 {name=lb3 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -210 0 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -210 0 0 0 {name=C3 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -210 -30 0 0 {name=l30 lab=snub}
 C {devices/lab_pin.sym} -210 30 0 0 {name=l31 lab=vss}
-T {damping at sum in place of a gate stopper: four 160 ohm bars, 40 ohm, and 0.25 pF to vss (bottom plate on vss). Without damping the follower, loaded by its source capacitance and fed through the package leads, oscillated near 11 GHz in transient. A 50 ohm stopper in series with the gate held it but was the largest noise term after sum (16% at ss_hot_lowrc). The RC shunt adds little noise at 2.3 GHz, where the capacitor is 280 ohm, and keeps the real part of the impedance at sum and rfout above 1.5 ohm from 1 to 30 GHz; 0.2 pF left only 0.5 ohm at sum in the output bench at ff_cold} -320 40 0 0 0.2 0.2 {}
+T {damping at sum in place of a gate stopper: four 160 ohm bars, 40 ohm, and 0.35 pF to vss (bottom plate on vss). Without damping the follower, loaded by its source capacitance and fed through the package leads, oscillated near 11 GHz in transient. A 50 ohm stopper in series with the gate held it but was the largest noise term after sum (16% at ss_hot_lowrc). The RC shunt adds little noise at 2.3 GHz, where the capacitor is 200 ohm. With the drawn core at sum, 0.25 pF left -0.01 ohm at sum near 6.4 GHz at tt (stability bench); 0.35 pF keeps it above 1.9 ohm at five corners, for 0.2 dB of NF at ss_hot} -320 40 0 0 0.2 0.2 {}
 C {devices/capa.sym} 840 -100 0 0 {name=Cw4 value=5f m=1}
 C {devices/lab_pin.sym} 840 -130 0 0 {name=l32 lab=snub}
 C {devices/lab_pin.sym} 840 -70 0 0 {name=l33 lab=vss}

@@ -118,7 +118,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -100 0 0 {name=C127 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1380 -130 0 0 {name=l1_27 lab=vdd}
 C {devices/lab_pin.sym} 1380 -70 0 0 {name=l2_27 lab=vss}
 T {28 plates, 51 pF of vdd decoupling: 1.5 ohm at 2.3 GHz with the leads, so the steered and dumped RF currents close their loop on chip and not through the supply lead. It must stay under 0.25 ohm series resistance, because a resistive supply vector pulls both ends of the phase span in. By hand: each plate is fed from one edge on 0.047 ohm/sq metal3 below and metal4 above, 0.016 ohm a side, 1 mohm for all 28; via3 at 1 um pitch, about 840 per plate at 3.4 ohm, 0.2 mohm for all; array straps of metal4 (vdd) and metal3 (vss), 128 um wide over the 224 um of a 7 x 4 array, fed from one end, 0.027 ohm each; metal4 and metal5 in parallel, 50 um wide and 100 um long, to the VGAs and their CS sources, 0.035 ohm each side. About 0.13 ohm in all} 320 -100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 -100 0 0 {name=Cw1 value=60f m=1}
-C {devices/lab_pin.sym} 600 -130 0 0 {name=l3 lab=sum}
-C {devices/lab_pin.sym} 600 -70 0 0 {name=l4 lab=vss}
-T {wire estimate until drawn: sum bus to both VGAs and the buffer, 40 fF, and the six bars' poly over field oxide, 20 fF} 600 -30 0 0 0.2 0.2 {}

@@ -12,10 +12,10 @@ C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=dump}
 C {devices/ipin.sym} -400 -80 0 0 {name=p5 lab=sp}
 C {devices/ipin.sym} -400 -50 0 0 {name=p6 lab=sn}
 C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 1 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 1 0 {name=C1 model=cap_mim_m3_1 W=19.9 L=19.9 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} -170 0 0 0 {name=l1 lab=gate}
 C {devices/lab_pin.sym} -230 0 0 0 {name=l2 lab=in}
-T {3.2 pF, about 8x the gate load of the 250 um CS with Miller (about 0.4 pF). Bottom plate on the network side, where its 160 fF to substrate loads the network less than a gate would. With the network on its own ground this value beats 1.8 pF by 0.3 dB of NF at ss_hot_lowrc, and 4.1 pF is 0.1 dB worse again} -280 30 0 0 0.2 0.2 {}
+T {3.2 pF, about 8x the gate load of the 250 um CS with Miller (about 0.4 pF). Four 19.9 um units, equal to one 40 x 40 um plate within 0.1% (the generator stops at 30 um). Bottom plate on the network side, where its capacitance to substrate loads the network less than a gate would. With the network on its own ground this value beats 1.8 pF by 0.3 dB of NF at ss_hot_lowrc, and 4.1 pF is 0.1 dB worse again} -280 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -100 -100 0 0 {name=R1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 -130 0 0 {name=l3 lab=vbg}
 C {devices/lab_pin.sym} -100 -70 0 0 {name=l4 lab=gate}
@@ -38,17 +38,3 @@ C {devices/lab_pin.sym} 120 -30 0 0 {name=l15 lab=dump}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l16 lab=tail}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l17 lab=vss}
 T {steering pair, 60 x 2.5 um at L = 0.15 each. The shortest channel gave 0.6 dB less NF at ss_hot_lowrc than L = 0.2 (states runs), at a larger I-Q angle move over the words. Narrower pairs lose isolation and span} -140 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 100 0 0 {name=Cw1 value=15f m=1}
-C {devices/lab_pin.sym} 200 70 0 0 {name=l18 lab=tail}
-C {devices/lab_pin.sym} 200 130 0 0 {name=l19 lab=vss}
-C {devices/capa.sym} 260 100 0 0 {name=Cw2 value=20f m=1}
-C {devices/lab_pin.sym} 260 70 0 0 {name=l20 lab=out}
-C {devices/lab_pin.sym} 260 130 0 0 {name=l21 lab=vss}
-C {devices/capa.sym} 320 100 0 0 {name=Cw3 value=10f m=1}
-C {devices/lab_pin.sym} 320 70 0 0 {name=l22 lab=gate}
-C {devices/lab_pin.sym} 320 130 0 0 {name=l23 lab=vss}
-T {wire estimates until drawn: tail strap, route to sum, gate route} 200 150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 380 100 0 0 {name=Cp1 value=160f m=1}
-C {devices/lab_pin.sym} 380 70 0 0 {name=l24 lab=in}
-C {devices/lab_pin.sym} 380 130 0 0 {name=l25 lab=vss}
-T {MIM bottom plate to substrate, 5% of C1} 380 150 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ Lvss_in vss_in_lead 0 0.25n
 Rvss_in vss_in vss_in_lead 0.03
 
 * 50 ohm port and the off-chip coil, Q = 10 at 2.3 GHz
-.param lcoil = 5.0n
+.param lcoil = 5.5n
 .param rcoil = {2 * 3.14159265 * 2.3e9 * lcoil / 10}
 Vsig sig 0 dc 0 ac 1
 Rsig sig port 50

@@ -11,7 +11,7 @@ Ridac vdd idac 1meg
 xbias ibias idac vbg vbuf iunit_i iunit_q vdd 0 bias
 
 * 50 ohm port and the off-chip coil, Q = 10 at 2.3 GHz
-.param lcoil = 5.0n
+.param lcoil = 5.5n
 .param rcoil = {2 * 3.14159265 * 2.3e9 * lcoil / 10}
 Vsig sig 0 dc 0 ac 1
 Rsig sig port 50 noisy=0
@@ -19,7 +19,7 @@ Lcoil port coil {lcoil}
 Rcoil coil rfin {rcoil}
 
 * quadrature network into both VGAs
-xquad rfin outi outq 0 0 quad_rc
+xquad rfin outi outq 0 quad_rc
 xvgai outi vbg sum_i vdd sp_i sn_i 0 vga
 xvgaq outq vbg sum_q vdd sp_q sn_q 0 vga
 

@@ -8,7 +8,7 @@ set how much of each VGA's current reaches the load, and a table of 16 DAC word 
 maps the phase code to the words.
 
 ```
- 50 ohm   coil 5 nH, Q=10       +--------------------- core ----------------------+
+ 50 ohm  coil 5.5 nH, Q=10       +--------------------- core ----------------------+
  RF_IN ---(off chip)---- rfin --| quad_rc --outi--> vga_i --\                      |
                                 |  RC-CR   --outq--> vga_q --+--> sum_load         |--> buffer --> RF_OUT (50 ohm)
                                 |  (own ground vss_in)  ^  ^  + 51 pF on vdd       |    own pads vdd_buf, vss_buf
@@ -74,14 +74,17 @@ What is not met or not built stands in `signoff/pending`, which CI prints. The d
 
 ## Using it
 
-Required tools: ngspice 45 (with libngspice), xschem, Icarus Verilog, Python 3.11 or later, the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is
+Required tools: ngspice 45 (with libngspice), xschem, Magic, Icarus Verilog, Python 3.11 or later, the sky130A PDK
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command (which runs Magic, netgen and KLayout for the layout
+checks). Only a `signoff run` whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
 make states CORNER=ss TEMP=-40         # the 16 states at one corner: table search, refinement, confirmation
-make crossings                         # block benches and states at the crossings, written to doc/crossings.md
-make check                             # tests, then signoff run on every configuration in signoff/
+make core                              # draw the core, extract it, then signoff run signoff/core.toml
+make blocks CORNER=ss_hot              # block design benches on the schematic leaves, at one corner
+make crossings                         # block benches, states and stability at the crossings, into doc/crossings.md
+make check                             # tests, the core's matching check, then signoff run on every configuration
 ```
 
 `make setup` builds the local Python environment (numpy, scikit-rf, matplotlib, pytest from PyPI) and `make netlists`
@@ -128,6 +131,7 @@ passes only if a row that passes on the design fails on the copy.
 | `tests/faults/dump_on_vdd_buf.patch` | the core's dump port on the buffer's supply pad | row `word0_isolation` (17.2 dB at tt on a patched copy of b67d1c1) |
 | `tests/faults/network_return_on_vss.patch` | the core's network ground port on vss instead of vss_in | row `iq_span` (87.2 deg at tt on a patched copy of b67d1c1) |
 
+| `tests/faults/outi_dead_end.patch` (in `signoff/core.toml`) | a dead-end route left on outi in `layout/core.tcl`; DRC and LVS still pass | the core's matching check, `ramvsum/matching.py` (outi 10.8 fF over outq) |
 The faults patch the top netlist, which stays schematic when the core is drawn. The core's dump port on vdd, the
 slip nearest to the first supply fault, leaves word-0 isolation at 35.5 dB at tt and 32.1 dB at ss_hot_lowrc on a
 patched copy of b67d1c1: the dump decoupling then joins the load's, so it is caught at one corner only and is not

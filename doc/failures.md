@@ -142,3 +142,36 @@ a circuit of its own; following its charge holds the step near 8 ps (17 ps at mo
 failed. Fix: print step 4.35 ps and maximum step 5 ps.
 
 **`noisy=0` before the value.** ngspice rejects `R a b noisy=0 50` with "unknown parameter (50)": the value comes first.
+
+## Drawing the core
+
+**Resistors came back as res_generic_po.** The first whole-core GDS failed LVS with six res_generic_po in the layout
+and six res_high_po missing. The network and VGA parts had each written a GDS of their own cell before the core's was
+written, and every resistor cell written earlier in the session came out of the core's GDS without its poly-resistor
+marker (86/20); only the load, generated after them, kept it. Fix: the script writes one GDS, from the core.
+
+**Saving by path renamed the cell.** `save build/mag/core_net` named the cell `build/mag/core_net`, and signoff found
+no cell `core_net` in the GDS. Fix: the script works inside build/mag and saves cells by their bare names. A later
+`load core_vgas` also read an old `core_vgas.mag` and painted over it, so each part deletes its .mag first.
+
+**MIM array plates off their pitch.** The first decoupling array's top-plate stubs broke metal-4 spacing (met4.2) at
+every column: the kit's array puts each column's plate 0.73 um left of its pitch centre, because the bottom-plate
+strap sits on the plate's right. Fix: the stubs are placed from the plate's centre.
+
+**rfin via too close to the shunt capacitor.** The via3 pad that takes rfin up to metal 4 sat 0.8 um from the shunt MIM
+(capm.11 in Magic, capm.2b_a in KLayout). Fix: 1.5 um further out.
+
+**Tail to sum, 17.6 fF per VGA.** The first extracted core gave word-0 isolation of 33.1 dB at ss_hot against the
+project row's 33 dB; deleting only the two tail-to-sum capacitances from the extracted netlist gave 38.1 dB. At word 0
+the dump device is on, so the tail swings with about the gate's amplitude and the coupling feeds it into sum. Layer
+erasing showed about 12 fF from the facing local-interconnect contact columns of the steering pair, 2.3 fF from their
+metal-1 columns and 3 fF from the straps. Fix, in four steps each extracted: drain contacts kept on the axis half of
+each column and source contacts on the far half (5.9 fF), the straps 1.2 um apart (5.1 fF), contacts over 30% of the
+column (4.6 fF) and a vss strip between the sum and tail straps (2.0 fF). Isolation at ss_hot is now 37.4 dB. The
+shorter contacts add an estimated 3 ohm of diffusion resistance on each side of the steering devices, which a
+capacitance-only extraction does not see.
+
+**Negative resistance at sum with the drawn core.** The stability bench on the extracted core gave a least real part
+of -0.10 ohm at sum near 6.4 GHz at tt (-0.01 ohm after the tail fix), where the schematic had kept 3.8 ohm: the core
+adds capacitance at sum. Fix: the damper's capacitor from 0.25 to 0.35 pF, which keeps at least 1.9 ohm at the five
+corners for 0.2 dB of NF at ss_hot. A 32 ohm damper resistor instead left -0.41 ohm at tt.
