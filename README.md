@@ -38,31 +38,73 @@ board ground:
 The split matters for the phase span. The RF input current must return to board ground, and when it did so through
 the core's vss its down-bond moved the whole die under `sum` against board ground. That added one vector to every
 state and closed the span from I to Q to 86.5 to 87.5 degrees. The dumped current shares no pad with the load for the
-same reason. With the pads as above the span is 90.2 to 90.3 degrees and the whole circuit's output at word pair
-(0, 0) is 36.5 to 38.5 dB under each VGA's full scale (CI run below). `doc/failures.md` has the runs that found it.
+same reason. With the pads as above the span is 89.9 to 90.4 degrees and the whole circuit's output at word pair
+(0, 0) is 37.0 to 38.2 dB under each VGA's full scale on the extracted core (CI run below). `doc/failures.md` has the runs that found it.
 
 ## Results
 
-Schematic (estimated wire loads, each MIM's plate capacitance among them), with the package leads above. The table
-is searched again at each corner and each mismatch sample. Every figure below was printed by
-`signoff run signoff/ramvsum.toml` in the CI run (`.ci/run`, 232 s) on a clean clone of commit 5706660.
+Each cell gives the schematic figure, then the figure on the drawn and extracted core. The schematic column is the
+CI run (`.ci/run`, 232 s) on a clean clone of commit 5706660, with estimated wire and plate loads in the core's leaves
+and a 5.0 nH coil. The extracted column is the CI run (276 s) on a clean clone of commit 67acdb7: the core from
+`layout/core.tcl`, extracted by signoff (capacitance only) with its fingers folded, the buffer, DACs and bias as
+schematics, a 5.5 nH coil and the damper below. Both are `signoff run signoff/ramvsum.toml` with the package leads of
+the table above; the table is searched again at each corner and each mismatch sample.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_lowrc |
 |---|---|---|---|---|---|---|
-| RMS phase error | <= 3 deg (1.5 stretch) | 0.76 | 1.05 | 0.80 | 0.78 | 0.65 |
-| RMS phase error, worst of 10 mismatch samples | <= 3 deg (1.5 stretch) | 0.87 | 1.23 | 1.23 | 0.97 | 0.81 |
-| RMS amplitude error | <= 0.5 dB (0.2 stretch) | 0.117 | 0.140 | 0.158 | 0.147 | 0.096 |
-| gain, least state | >= -8 dB | -0.18 | +0.05 | -1.88 | +0.56 | -1.94 |
-| S11, 2.2 to 2.4 GHz, worst state | <= -8 dB | -15.9 | -15.6 | -14.5 | -17.2 | -16.3 |
-| NF at state 8 | <= 16 dB | 13.05 | 12.14 | 14.87 | 11.53 | 14.72 |
-| main function at every corner (transient, below) | <= 3 deg | 0.77 | 1.06 | 0.80 | 0.79 | 0.63 |
-| I-Q span at the summer (project row) | >= 89 deg | 90.21 | 90.28 | 90.31 | 90.16 | 90.25 |
-| word-0 isolation, the lesser VGA (project row) | >= 33 dB | 38.5 | 37.7 | 37.8 | 37.7 | 36.5 |
+| RMS phase error | <= 3 deg (1.5 stretch) | 0.76 / 0.76 | 1.05 / 0.85 | 0.80 / 0.82 | 0.78 / 0.86 | 0.65 / 0.57 |
+| RMS phase error, worst of 10 mismatch samples | <= 3 deg (1.5 stretch) | 0.87 / 0.90 | 1.23 / 1.36 | 1.23 / 1.05 | 0.97 / 0.99 | 0.81 / 0.75 |
+| RMS amplitude error | <= 0.5 dB (0.2 stretch) | 0.117 / 0.149 | 0.140 / 0.149 | 0.158 / 0.108 | 0.147 / 0.133 | 0.096 / 0.089 |
+| gain, least state | >= -8 dB | -0.18 / -0.11 | +0.05 / -0.55 | -1.88 / -1.75 | +0.56 / +0.92 | -1.94 / -1.40 |
+| S11, 2.2 to 2.4 GHz, worst state | <= -8 dB | -15.9 / -20.8 | -15.6 / -21.8 | -14.5 / -19.6 | -17.2 / -22.8 | -16.3 / -20.6 |
+| NF at state 8 | <= 16 dB | 13.05 / 12.90 | 12.14 / 12.30 | 14.87 / 14.75 | 11.53 / 11.29 | 14.72 / 14.32 |
+| main function at every corner (transient, below) | <= 3 deg | 0.77 / 0.76 | 1.06 / 0.86 | 0.80 / 0.82 | 0.79 / 0.86 | 0.63 / 0.58 |
+| I-Q span at the summer (project row) | >= 89 deg | 90.21 / 90.13 | 90.28 / 90.39 | 90.31 / 90.43 | 90.16 / 89.93 | 90.25 / 90.11 |
+| word-0 isolation, the lesser VGA (project row) | >= 33 dB | 38.5 / 38.2 | 37.7 / 37.3 | 37.8 / 37.4 | 37.7 / 38.0 | 36.5 / 37.0 |
+| least real part at the output, 1 to 30 GHz (project row) | >= 0 ohm | - / 6.57 | - / 6.09 | - / 6.44 | - / 5.32 | - / 6.06 |
+| least real part at sum, 1 to 30 GHz (project row) | >= 0 ohm | - / 2.50 | - / 3.26 | - / 3.16 | - / 2.28 | - / 1.97 |
+| core alone: S11 through the coil, both steering ends (`signoff/core.toml`) | <= -8 dB | - / -20.7 | - / -21.9 | - / -19.6 | - / -22.5 | - / -20.5 |
 
-At tt alone: input P1dB at state 8 -2.30 dBm (limit -8 dBm); supply power 44.7 mW at word pair (0, 0), the largest of
-(0, 0), (16, 16) and (31, 31) (limit 50 mW); the main function at typical 0.77 deg (limit 3 deg). The model row has
-no figure yet: the behavioural model is not built. The design target of 1 dB of NF margin at every corner holds on the
-schematic (worst 14.87 dB at ss_hot), as room for the extracted core.
+At tt alone: input P1dB at state 8 -2.30 / -2.51 dBm (limit -8 dBm); supply power 44.7 / 45.3 mW at word pair (0, 0),
+the largest of (0, 0), (16, 16) and (31, 31) (limit 50 mW); the main function at typical 0.77 / 0.76 deg (limit 3 deg).
+The model row has no figure yet: the behavioural model is not built. NF keeps its 1 dB design margin at every corner on
+the extracted core (worst 14.75 dB at ss_hot). The two stability rows were added with the drawn core, so the schematic
+run has no figure for them. signoff labels every row "met on the schematic" because the buffer, DACs and bias have no
+layout; the core in those runs is the extracted one (`states` prints `core_wiring_ff`, 7,933 fF, where the schematic
+core gives 0).
+
+The folded netlist that CI simulates gave 0.2 dB more NF and 0.2 dB less gain than Magic's one-device-per-finger
+netlist in a `states` run at tt (14 s against 92 s). The extraction has no wire resistance.
+
+## Layout
+
+![core layout](doc/core.png)
+
+The core (network, both VGAs, summing load and both decoupling arrays) is drawn by one Magic script,
+`layout/core.tcl`, from the kit's device generators with painted wires, and measures 395 x 301 um (118,970 um2).
+`make core` draws it into `build/gds/core.gds`, extracts it and runs `signoff run signoff/core.toml`: Magic and KLayout
+DRC, netgen LVS against `spice/core.spice` over its four leaves, capacitance extraction and the core's own S11 row, all
+of which pass (SIGNOFF PASS in the CI run of 67acdb7). The picture is drawn from the GDS by `layout/picture.py`
+(`make doc/core.png`).
+
+The two VGAs are mirrored about the horizontal axis, the network's RC and CR branches are mirrored about the same
+axis, and the two outputs reach the two VGA inputs on equal straight routes at +-50 um. The network sits over a deep
+n-well tapped to vss_in, with the substrate ring on vss. `sum` runs along the axis to the load, away from both gates
+and both network outputs. The decoupling arrays sit over each VGA (58 pF on vdd_dump) and beside the load (51 pF on
+vdd). `ramvsum/matching.py` reads the extracted netlist and checks that both gates and both network outputs carry
+equal capacitance within 2 fF and couple less than 1 fF to `sum`; CI runs it, and it is the layout fault's command.
+On 67acdb7 it gives 223.43 and 223.23 fF on the gates, 221.22 and 219.71 fF on the outputs, 0.002 fF from each gate
+to `sum` and 2.0 fF from each steering pair's tail to `sum`.
+
+The input is matched by the off-chip coil and a drawn 8.5 um MIM from rfin to vss_in. The coil is 5.5 nH with a Q of
+10; from the core's own S11 bench (`signoff sim signoff/core.toml core --at lcoil=...` on 67acdb7) the worst S11 over
+the band and both steering ends is -19.6 dB at 5.5 nH, -15.2 dB at 4.95 nH and -18.0 dB at 6.05 nH, the worst of
+the five corners each time.
+
+The block benches (`benches/blocks/`: frontend, output, dac5, bias) instantiate the core's leaves, so they stay
+design benches on the schematic leaves, now without wire estimates, outside CI: `make blocks CORNER=...` runs them
+from `benches/blocks/blocks.toml`. The output bench's stability scan is repeated on the whole circuit with the
+extracted core by `benches/whole/stability_tb.sp`, which CI runs.
 
 The crossings beyond the locked corners (ff at 85 C and 1.71 V with low and with high passives, ss at -40 C and 1.71 V
 with low passives) were run once with `make crossings` and are recorded in `doc/crossings.md`. Every `states` row holds
@@ -143,9 +185,11 @@ planted.
 |---|---|
 | `xschem/` | leaf cells: quad_rc, vga, sum_load, dump_decap, buffer, dac5, bias |
 | `spice/` | `core.spice` (network, both VGAs, load, dump decoupling) and `ramvsum.spice` (the IP) |
+| `layout/` | `core.tcl`, the core's Magic script, and `picture.py`, which draws `doc/core.png` from the GDS |
 | `rtl/` | `phase_table.sv` |
-| `benches/blocks/` | block benches, each cell loaded by its real neighbours; the phase table's d_cosim bench |
-| `ramvsum/` | measurement code, table search and the command benches |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `benches/blocks/` | block design benches on the schematic leaves, the core's S11 deck, the phase table's d_cosim bench |
+| `benches/whole/` | whole-circuit decks on the extracted core |
+| `ramvsum/` | measurement code, table search, the command benches, the finger folding and the core's matching check |
+| `signoff/` | the core's and the IP's configurations, their locked limits and the pending list |
 | `crossings/` | the configuration that adds the crossings to it, kept out of CI |
 | `tests/` | tests of the measurement code; `tests/cases/` holds the decks they run, `tests/faults/` the planted faults |
