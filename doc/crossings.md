@@ -1,8 +1,9 @@
 # Crossings
 
-Written by `make crossings` (`ramvsum/crossings.py`), which runs each block bench and `states` once with
-`signoff sim` at the crossings that the specification's ranges allow beyond the locked corners, on the
-schematic of commit 2ccae15. Figures are as the benches printed them; the row lines are signoff's.
+Written by `make crossings` (`ramvsum/crossings.py`), which runs each block bench, `states` and `stability`
+once with `signoff sim` at the crossings that the specification's ranges allow beyond the locked corners, on
+commit b9c7303: the block benches on the schematic leaves, the whole-circuit benches on the extracted
+core. Figures are as the benches printed them; the row lines are signoff's.
 
 | crossing | devices, supply, temperature, passives |
 |---|---|
@@ -14,51 +15,51 @@ schematic of commit 2ccae15. Figures are as the benches printed them; the row li
 
 | figure | ff_hot_lowrc | ff_hot_highrc | ss_cold_lowrc |
 |---|---|---|---|
-| iq_angle_deg | 90.001 | 90.001 | 90.002 |
-| iq_angle_move_deg | 1.7014 | 4.1279 | 1.1964 |
+| iq_angle_deg | 90.002 | 90.001 | 90.002 |
+| iq_angle_move_deg | 1.8659 | 4.7265 | 1.2973 |
 | gate_ratio_db | -1.0384 | 3.6241 | -1.5627 |
-| gate_i_db | -4.1091 | -6.4473 | -3.8101 |
-| gate_q_db | -5.1475 | -2.8231 | -5.3728 |
-| s11_max_db | -15.216 | -13.621 | -16.114 |
-| s21_i_db | -0.072862 | -0.33092 | 0.73458 |
-| s21_q_db | -1.1603 | 3.2624 | -0.84657 |
-| s21_mid_db | -6.1591 | -4.9093 | -6.2287 |
-| s21_both_db | 1.3827 | 1.9098 | 2.5216 |
-| iq_span_deg | 89.736 | 89.769 | 89.879 |
-| isolation_i_db | 46.739 | 52.907 | 55.888 |
-| isolation_q_db | 45.652 | 56.501 | 54.306 |
-| vga_off_i_db | 48.924 | 57.475 | 57.836 |
-| vga_off_q_db | 49.856 | 58.571 | 58.831 |
+| gate_i_db | -2.5324 | -5.0979 | -2.2273 |
+| gate_q_db | -3.5708 | -1.4738 | -3.79 |
+| s11_max_db | -14.365 | -14.116 | -15.413 |
+| s21_i_db | 1.4296 | 0.79833 | 2.2476 |
+| s21_q_db | 0.35246 | 4.3997 | 0.6758 |
+| s21_mid_db | -4.6298 | -3.7615 | -4.692 |
+| s21_both_db | 2.8834 | 3.0487 | 4.0336 |
+| iq_span_deg | 89.681 | 89.659 | 89.838 |
+| isolation_i_db | 46.734 | 52.915 | 55.882 |
+| isolation_q_db | 45.657 | 56.516 | 54.31 |
+| vga_off_i_db | 49.012 | 57.667 | 57.917 |
+| vga_off_q_db | 49.723 | 58.487 | 58.694 |
 | cs_current_ma | 6.3422 | 6.7486 | 4.7809 |
 | cs_margin_v | 0.49678 | 0.41603 | 0.46155 |
 | steer_margin_v | 0.25342 | 0.021592 | 0.53001 |
 | sum_min_v | 1.0801 | 0.79916 | 1.2433 |
-| s21_24_db | -1.4841 | 0.68498 | -0.1915 |
-| nf_24_db | 13.93 | 12.8 | 11.779 |
+| s21_24_db | 0.042301 | 1.8456 | 1.3401 |
+| nf_24_db | 12.996 | 12.074 | 10.916 |
 
 ## output
 
 | figure | ff_hot_lowrc | ff_hot_highrc | ss_cold_lowrc |
 |---|---|---|---|
-| sum_pp | 0.47602 | 0.46144 | 0.48666 |
-| out_pp | 0.32278 | 0.29987 | 0.35896 |
-| buffer_gain_db | -3.2299 | -3.5496 | -2.4508 |
-| transimpedance_ohm | 32.075 | 31.69 | 33.289 |
-| sum_impedance_ohm | 45.305 | 47.69 | 43.45 |
-| summer_pole_db | -0.90875 | -1.8393 | -0.79951 |
+| sum_pp | 0.47211 | 0.45088 | 0.4829 |
+| out_pp | 0.3221 | 0.29499 | 0.35832 |
+| buffer_gain_db | -3.1973 | -3.5034 | -2.4313 |
+| transimpedance_ohm | 32.003 | 31.104 | 33.217 |
+| sum_impedance_ohm | 45.059 | 46.561 | 43.273 |
+| summer_pole_db | -0.9561 | -2.0842 | -0.83501 |
 | sum_v_w0 | 1.7096 | 1.7099 | 1.7099 |
 | sum_v_w31 | 1.0799 | 0.79934 | 1.243 |
 | sum_move_v | 0.62966 | 0.91054 | 0.46687 |
 | steer_sat_margin_v | 0.24261 | 0.010062 | 0.52143 |
 | cs_sat_margin_v | 0.51838 | 0.44257 | 0.50402 |
-| die_supply_z_ohm | 1.6914 | 1.3064 | 1.692 |
-| sum_re_min_ohm | 2.3474 | 4.0733 | 1.8727 |
-| out_re_min_ohm | 5.0569 | 4.5914 | 3.8228 |
+| die_supply_z_ohm | 1.6904 | 1.3062 | 1.6909 |
+| sum_re_min_ohm | 5.3215 | 6.2104 | 4.7069 |
+| out_re_min_ohm | 7.4857 | 7.9045 | 6.0798 |
 | buffer_current_ma | 7.4377 | 6.5623 | 7.5063 |
 | steered_current_ma | 6.2595 | 6.8204 | 4.9001 |
-| sum_swing_v | 0.23801 | 0.23072 | 0.24333 |
-| load_peak_ma | 3.2278 | 2.9987 | 3.5896 |
-| buffer_compression_db | 0.1444 | 0.19401 | 0.19276 |
+| sum_swing_v | 0.23605 | 0.22544 | 0.24145 |
+| load_peak_ma | 3.221 | 2.9499 | 3.5832 |
+| buffer_compression_db | 0.12382 | 0.18157 | 0.16047 |
 | supply_current_ma | 24.522 | 26.394 | 20.645 |
 | supply_power_mw | 41.932 | 45.133 | 35.303 |
 
@@ -66,9 +67,9 @@ schematic of commit 2ccae15. Figures are as the benches printed them; the row li
 
 | figure | ff_hot_lowrc | ff_hot_highrc | ss_cold_lowrc |
 |---|---|---|---|
-| s21_w31_db | 8.3468 | 10.631 | 8.8882 |
-| s21_w0_db | -40.913 | -47.465 | -49.309 |
-| isolation_db | 49.26 | 58.096 | 58.197 |
+| s21_w31_db | 8.5994 | 10.752 | 9.1392 |
+| s21_w0_db | -40.675 | -47.376 | -49.069 |
+| isolation_db | 49.275 | 58.128 | 58.209 |
 | steer_w31_pct | 98.161 | 99.668 | 99.627 |
 | steer_w0_pct | 0.04534 | 0.0016815 | 0.0015159 |
 | dac_supply_ua | 370.7 | 370.4 | 365.45 |
@@ -78,10 +79,10 @@ schematic of commit 2ccae15. Figures are as the benches printed them; the row li
 | cs_headroom_v | 0.46437 | 0.38223 | 0.42983 |
 | steer_sat_margin_v | 0.54947 | 0.43766 | 0.75475 |
 | s21_nonmonotonic_steps | 0 | 0 | 0 |
-| phase_step_deg | -46.042 | -48.739 | -46.134 |
-| settle_up_ns | 56.421 | 59.721 | 57.647 |
-| settle_down_ns | 8.182 | 10.125 | 7.0428 |
-| settle_ns | 56.421 | 59.721 | 57.647 |
+| phase_step_deg | -45.927 | -48.646 | -46.064 |
+| settle_up_ns | 55.678 | 57.956 | 57.178 |
+| settle_down_ns | 8.5907 | 9.2428 | 6.8646 |
+| settle_ns | 55.678 | 57.956 | 57.178 |
 
 ## bias
 
@@ -104,46 +105,62 @@ schematic of commit 2ccae15. Figures are as the benches printed them; the row li
 
 | figure | ff_hot_lowrc | ff_hot_highrc | ss_cold_lowrc |
 |---|---|---|---|
-| phase_rms_deg | 0.6979 | 0.6768 | 0.7657 |
-| amp_rms_db | 0.1047 | 0.1523 | 0.0819 |
-| gain_min_db | -1.8126 | -1.4946 | -0.4183 |
-| s11_max_db | -16.206 | -14.359 | -17.221 |
-| nf_db | 14.42 | 14.23 | 12.271 |
-| iq_span_deg | 90.113 | 90.107 | 90.386 |
-| mid_offset_deg | 0.675 | -0.525 | -0.033 |
-| iso_i_db | 37.42 | 38.56 | 37.56 |
-| iso_q_db | 36.9 | 42.67 | 36.58 |
-| iso_min_db | 36.9 | 38.56 | 36.58 |
+| phase_rms_deg | 0.5816 | 0.5681 | 0.895 |
+| amp_rms_db | 0.0983 | 0.1183 | 0.1118 |
+| gain_min_db | -1.0388 | -1.3118 | -0.2149 |
+| s11_max_db | -20.429 | -19.371 | -22.874 |
+| nf_db | 13.889 | 14.007 | 11.979 |
+| iq_span_deg | 89.968 | 90.21 | 90.241 |
+| mid_offset_deg | 0.372 | -0.945 | -0.164 |
+| iso_i_db | 37.52 | 38.21 | 37.46 |
+| iso_q_db | 37.52 | 42.73 | 37 |
+| iso_min_db | 37.52 | 38.21 | 37 |
+| mos_devices | 55 | 55 | 55 |
+| core_wiring_ff | 7932.6 | 7932.6 | 7932.6 |
+
+## stability
+
+| figure | ff_hot_lowrc | ff_hot_highrc | ss_cold_lowrc |
+|---|---|---|---|
+| sum_re_min_ohm | 2.6454 | 2.9197 | 1.6112 |
+| out_re_min_ohm | 7.2734 | 6.9607 | 5.6646 |
+| sum_move_v | 0.64338 | 0.92896 | 0.47706 |
 
 ## Rows
 
-- row phase_rms, met on the schematic: 0.6979 deg (at most 3) at ff_hot_lowrc
-- row amp_rms, met on the schematic: 0.1047 dB (at most 0.5) at ff_hot_lowrc
-- row gain, met on the schematic: -1.8126 dB (at least -8) at ff_hot_lowrc
-- row s11, met on the schematic: -16.2065 dB (at most -8) at ff_hot_lowrc
-- row nf, met on the schematic: 14.4203 dB (at most 16) at ff_hot_lowrc
-- row phase_rms_stretch, met on the schematic: 0.6979 deg (at most 1.5) at ff_hot_lowrc
-- row amp_rms_stretch, met on the schematic: 0.1047 dB (at most 0.2) at ff_hot_lowrc
-- row model_agreement, not measured: 1 of 1 runs gave no value: at ff_hot_lowrc, no line 'model_err_deg = number' was printed (only: phase_rms_deg, amp_rms_db, gain_min_db, s11_max_db, nf_db, iq_span_deg, mid_offset_deg, iso_i_db and 2 more); see build/crossings/ff_hot_lowrc/spec/states/ff_hot_lowrc/command.log
-- row iq_span, met on the schematic: 90.113 deg (at least 89) at ff_hot_lowrc
-- row word0_isolation, met on the schematic: 36.9 dB (at least 33) at ff_hot_lowrc
-- row phase_rms, met on the schematic: 0.6768 deg (at most 3) at ff_hot_highrc
-- row amp_rms, met on the schematic: 0.1523 dB (at most 0.5) at ff_hot_highrc
-- row gain, met on the schematic: -1.4946 dB (at least -8) at ff_hot_highrc
-- row s11, met on the schematic: -14.3591 dB (at most -8) at ff_hot_highrc
-- row nf, met on the schematic: 14.2301 dB (at most 16) at ff_hot_highrc
-- row phase_rms_stretch, met on the schematic: 0.6768 deg (at most 1.5) at ff_hot_highrc
-- row amp_rms_stretch, met on the schematic: 0.1523 dB (at most 0.2) at ff_hot_highrc
-- row model_agreement, not measured: 1 of 1 runs gave no value: at ff_hot_highrc, no line 'model_err_deg = number' was printed (only: phase_rms_deg, amp_rms_db, gain_min_db, s11_max_db, nf_db, iq_span_deg, mid_offset_deg, iso_i_db and 2 more); see build/crossings/ff_hot_highrc/spec/states/ff_hot_highrc/command.log
-- row iq_span, met on the schematic: 90.107 deg (at least 89) at ff_hot_highrc
-- row word0_isolation, met on the schematic: 38.56 dB (at least 33) at ff_hot_highrc
-- row phase_rms, met on the schematic: 0.7657 deg (at most 3) at ss_cold_lowrc
-- row amp_rms, met on the schematic: 0.0819 dB (at most 0.5) at ss_cold_lowrc
-- row gain, met on the schematic: -0.4183 dB (at least -8) at ss_cold_lowrc
-- row s11, met on the schematic: -17.221 dB (at most -8) at ss_cold_lowrc
-- row nf, met on the schematic: 12.2713 dB (at most 16) at ss_cold_lowrc
-- row phase_rms_stretch, met on the schematic: 0.7657 deg (at most 1.5) at ss_cold_lowrc
-- row amp_rms_stretch, met on the schematic: 0.0819 dB (at most 0.2) at ss_cold_lowrc
-- row model_agreement, not measured: 1 of 1 runs gave no value: at ss_cold_lowrc, no line 'model_err_deg = number' was printed (only: phase_rms_deg, amp_rms_db, gain_min_db, s11_max_db, nf_db, iq_span_deg, mid_offset_deg, iso_i_db and 2 more); see build/crossings/ss_cold_lowrc/spec/states/ss_cold_lowrc/command.log
-- row iq_span, met on the schematic: 90.386 deg (at least 89) at ss_cold_lowrc
-- row word0_isolation, met on the schematic: 36.58 dB (at least 33) at ss_cold_lowrc
+- row phase_rms, met on the schematic: 0.5816 deg (at most 3) at ff_hot_lowrc
+- row amp_rms, met on the schematic: 0.0983 dB (at most 0.5) at ff_hot_lowrc
+- row gain, met on the schematic: -1.0388 dB (at least -8) at ff_hot_lowrc
+- row s11, met on the schematic: -20.4292 dB (at most -8) at ff_hot_lowrc
+- row nf, met on the schematic: 13.8888 dB (at most 16) at ff_hot_lowrc
+- row phase_rms_stretch, met on the schematic: 0.5816 deg (at most 1.5) at ff_hot_lowrc
+- row amp_rms_stretch, met on the schematic: 0.0983 dB (at most 0.2) at ff_hot_lowrc
+- row model_agreement, not measured: 1 of 1 runs gave no value: at ff_hot_lowrc, no line 'model_err_deg = number' was printed (only: phase_rms_deg, amp_rms_db, gain_min_db, s11_max_db, nf_db, iq_span_deg, mid_offset_deg, iso_i_db and 4 more); see build/crossings/ff_hot_lowrc/ramvsum/spec/states/ff_hot_lowrc/command.log
+- row iq_span, met on the schematic: 89.968 deg (at least 89) at ff_hot_lowrc
+- row word0_isolation, met on the schematic: 37.52 dB (at least 33) at ff_hot_lowrc
+- row stability, met on the schematic: 7.27339 ohm (at least 0) at ff_hot_lowrc
+- row stability_sum, met on the schematic: 2.64542 ohm (at least 0) at ff_hot_lowrc
+- row phase_rms, met on the schematic: 0.5681 deg (at most 3) at ff_hot_highrc
+- row amp_rms, met on the schematic: 0.1183 dB (at most 0.5) at ff_hot_highrc
+- row gain, met on the schematic: -1.3118 dB (at least -8) at ff_hot_highrc
+- row s11, met on the schematic: -19.3707 dB (at most -8) at ff_hot_highrc
+- row nf, met on the schematic: 14.0073 dB (at most 16) at ff_hot_highrc
+- row phase_rms_stretch, met on the schematic: 0.5681 deg (at most 1.5) at ff_hot_highrc
+- row amp_rms_stretch, met on the schematic: 0.1183 dB (at most 0.2) at ff_hot_highrc
+- row model_agreement, not measured: 1 of 1 runs gave no value: at ff_hot_highrc, no line 'model_err_deg = number' was printed (only: phase_rms_deg, amp_rms_db, gain_min_db, s11_max_db, nf_db, iq_span_deg, mid_offset_deg, iso_i_db and 4 more); see build/crossings/ff_hot_highrc/ramvsum/spec/states/ff_hot_highrc/command.log
+- row iq_span, met on the schematic: 90.21 deg (at least 89) at ff_hot_highrc
+- row word0_isolation, met on the schematic: 38.21 dB (at least 33) at ff_hot_highrc
+- row stability, met on the schematic: 6.96065 ohm (at least 0) at ff_hot_highrc
+- row stability_sum, met on the schematic: 2.91974 ohm (at least 0) at ff_hot_highrc
+- row phase_rms, met on the schematic: 0.895 deg (at most 3) at ss_cold_lowrc
+- row amp_rms, met on the schematic: 0.1118 dB (at most 0.5) at ss_cold_lowrc
+- row gain, met on the schematic: -0.2149 dB (at least -8) at ss_cold_lowrc
+- row s11, met on the schematic: -22.8744 dB (at most -8) at ss_cold_lowrc
+- row nf, met on the schematic: 11.9791 dB (at most 16) at ss_cold_lowrc
+- row phase_rms_stretch, met on the schematic: 0.895 deg (at most 1.5) at ss_cold_lowrc
+- row amp_rms_stretch, met on the schematic: 0.1118 dB (at most 0.2) at ss_cold_lowrc
+- row model_agreement, not measured: 1 of 1 runs gave no value: at ss_cold_lowrc, no line 'model_err_deg = number' was printed (only: phase_rms_deg, amp_rms_db, gain_min_db, s11_max_db, nf_db, iq_span_deg, mid_offset_deg, iso_i_db and 4 more); see build/crossings/ss_cold_lowrc/ramvsum/spec/states/ss_cold_lowrc/command.log
+- row iq_span, met on the schematic: 90.241 deg (at least 89) at ss_cold_lowrc
+- row word0_isolation, met on the schematic: 37 dB (at least 33) at ss_cold_lowrc
+- row stability, met on the schematic: 5.66462 ohm (at least 0) at ss_cold_lowrc
+- row stability_sum, met on the schematic: 1.61116 ohm (at least 0) at ss_cold_lowrc
