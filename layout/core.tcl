@@ -1,46 +1,50 @@
 # ramvsum core: quadrature network, both VGAs, summing load and decoupling, drawn from the kit's generators
 
-# ---- network
-proc net_box {x1 y1 x2 y2} {
+# ---- drawing helpers shared by every part
+
+proc lay_box {x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
 }
 
-proc net_paint {layer x1 y1 x2 y2} {
-    net_box $x1 $y1 $x2 $y2
+proc lay_paint {layer x1 y1 x2 y2} {
+    lay_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
-# paint a box and its image below the axis
-proc net_pair {layer x1 y1 x2 y2} {
-    net_paint $layer $x1 $y1 $x2 $y2
-    net_paint $layer $x1 [expr {-$y2}] $x2 [expr {-$y1}]
-}
-
 # stacked vias over one box, each metal 0.1 um beyond it
-proc net_via {vias x1 y1 x2 y2} {
+proc lay_via {vias x1 y1 x2 y2} {
     set metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}}
     foreach via $vias {
         foreach metal [dict get $metals $via] {
-            net_paint $metal [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+            lay_paint $metal [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
         }
     }
     foreach via $vias {
-        net_paint $via $x1 $y1 $x2 $y2
+        lay_paint $via $x1 $y1 $x2 $y2
     }
 }
 
-proc net_via_pair {vias x1 y1 x2 y2} {
-    net_via $vias $x1 $y1 $x2 $y2
-    net_via $vias $x1 [expr {-$y2}] $x2 [expr {-$y1}]
-}
-
-proc net_device {device parameters} {
+# a kit device from its generator, saved in the working folder before it is placed
+proc lay_device {device parameters} {
     set p [magic::gencell_defaults $device sky130 $parameters]
     set p [sky130::${device}_check $p]
     set name [magic::gencell_makecell sky130::$device {*}$p]
     load $name
     save $name
     return $name
+}
+
+# ---- network
+
+# paint a box and its image below the axis
+proc net_pair {layer x1 y1 x2 y2} {
+    lay_paint $layer $x1 $y1 $x2 $y2
+    lay_paint $layer $x1 [expr {-$y2}] $x2 [expr {-$y1}]
+}
+
+proc net_via_pair {vias x1 y1 x2 y2} {
+    lay_via $vias $x1 $y1 $x2 $y2
+    lay_via $vias $x1 [expr {-$y2}] $x2 [expr {-$y1}]
 }
 
 proc net_place {top name instance x y {orient 0}} {
@@ -50,7 +54,7 @@ proc net_place {top name instance x y {orient 0}} {
 }
 
 proc net_label {name layer x1 y1 x2 y2} {
-    net_box $x1 $y1 $x2 $y2
+    lay_box $x1 $y1 $x2 $y2
     label $name c $layer
     port make
 }
@@ -64,22 +68,22 @@ proc net_tap_ring {x1 y1 x2 y2 inside outside} {
         lassign $line a b c d side
         # contacts stop 0.3 um short of the corners, as the tap diffusion does
         if {$side in {w e}} {
-            net_paint mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+            lay_paint mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
         } else {
-            net_paint mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+            lay_paint mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
         }
         switch $side {
-            w {net_paint m1 [expr {$a - $outside}] $b [expr {$a + $inside}] $d}
-            e {net_paint m1 [expr {$a - $inside}] $b [expr {$a + $outside}] $d}
-            s {net_paint m1 $a [expr {$b - $outside}] $c [expr {$b + $inside}]}
-            n {net_paint m1 $a [expr {$b - $inside}] $c [expr {$b + $outside}]}
+            w {lay_paint m1 [expr {$a - $outside}] $b [expr {$a + $inside}] $d}
+            e {lay_paint m1 [expr {$a - $inside}] $b [expr {$a + $outside}] $d}
+            s {lay_paint m1 $a [expr {$b - $outside}] $c [expr {$b + $inside}]}
+            n {lay_paint m1 $a [expr {$b - $inside}] $c [expr {$b + $outside}]}
         }
     }
 }
 
 # deep n-well tied to vss_in by its own ring (m1, then a 3 um m2 bus inside it), substrate ring outside
 proc net_wells {x1 y1 x2 y2} {
-    net_box $x1 $y1 $x2 $y2
+    lay_box $x1 $y1 $x2 $y2
     sky130::deep_nwell_draw
     net_tap_ring [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}] 1.2 0.3
 
@@ -88,14 +92,14 @@ proc net_wells {x1 y1 x2 y2} {
         [expr {$x2 - 3.2}] $y1 [expr {$x2 - 0.2}] $y2 \
         $x1 [expr {$y1 + 0.2}] $x2 [expr {$y1 + 3.2}] \
         $x1 [expr {$y2 - 3.2}] $x2 [expr {$y2 - 0.2}]] {
-        net_paint m2 $a $b $c $d
+        lay_paint m2 $a $b $c $d
     }
     foreach {a b c d} [list \
         [expr {$x1 + 0.3}] [expr {$y1 + 1.5}] [expr {$x1 + 1.0}] [expr {$y2 - 1.5}] \
         [expr {$x2 - 1.0}] [expr {$y1 + 1.5}] [expr {$x2 - 0.3}] [expr {$y2 - 1.5}] \
         [expr {$x1 + 1.5}] [expr {$y1 + 0.3}] [expr {$x2 - 1.5}] [expr {$y1 + 1.0}] \
         [expr {$x1 + 1.5}] [expr {$y2 - 1.0}] [expr {$x2 - 1.5}] [expr {$y2 - 0.3}]] {
-        net_paint via1 $a $b $c $d
+        lay_paint via1 $a $b $c $d
     }
 
     # the substrate tap sits 2 um outside the deep n-well
@@ -103,7 +107,7 @@ proc net_wells {x1 y1 x2 y2} {
     set sy1 [expr {$y1 - 2.0}]
     set sx2 [expr {$x2 + 2.0}]
     set sy2 [expr {$y2 + 2.0}]
-    net_box $sx1 $sy1 $sx2 $sy2
+    lay_box $sx1 $sy1 $sx2 $sy2
     sky130::subconn_guard_draw
     net_tap_ring $sx1 $sy1 $sx2 $sy2 0.6 0.6
 }
@@ -118,11 +122,11 @@ proc net_core_net {{c4 8.5} {dir build}} {
     set top core_net
 
     # device cells
-    set cap30 [net_device sky130_fd_pr__cap_mim_m3_1 [dict create w 30 l 30]]
-    set res_wide [net_device sky130_fd_pr__res_high_po_5p73 [dict create l 10.9 nx 4 viagl 100]]
-    set cap15 [net_device sky130_fd_pr__cap_mim_m3_1 [dict create w 15 l 15]]
-    set res_thin [net_device sky130_fd_pr__res_high_po_0p35 [dict create l 4.6 viagt 100]]
-    set cap_shunt [net_device sky130_fd_pr__cap_mim_m3_1 [dict create w $c4 l $c4]]
+    set cap30 [lay_device sky130_fd_pr__cap_mim_m3_1 [dict create w 30 l 30]]
+    set res_wide [lay_device sky130_fd_pr__res_high_po_5p73 [dict create l 10.9 nx 4 viagl 100]]
+    set cap15 [lay_device sky130_fd_pr__cap_mim_m3_1 [dict create w 15 l 15]]
+    set res_thin [lay_device sky130_fd_pr__res_high_po_0p35 [dict create l 4.6 viagt 100]]
+    set cap_shunt [lay_device sky130_fd_pr__cap_mim_m3_1 [dict create w $c4 l $c4]]
     load $top
 
     # branch slots centred on slot_x: series arm (R1 above, C3 below) and shunt arm (C2 above, R5 below)
@@ -161,31 +165,31 @@ proc net_core_net {{c4 8.5} {dir build}} {
 
     # rfin: m3 stub in, up to m4 over XC4's top plate, then a bar onto both XC1 bottom-plate via rows
     # the via stays 1.2 um from XC4's plate and 1.34 um from its capm
-    net_paint m3 $edge -1.0 [expr {$dnw_left + 5.5}] 1.0
-    net_via via3 [expr {$dnw_left + 3.5}] -1.0 [expr {$dnw_left + 5.5}] 1.0
-    net_paint m4 [expr {$dnw_left + 3.5}] -1.0 -79.5 1.0
-    net_paint m4 -81.5 -8.0 -79.5 8.0
+    lay_paint m3 $edge -1.0 [expr {$dnw_left + 5.5}] 1.0
+    lay_via via3 [expr {$dnw_left + 3.5}] -1.0 [expr {$dnw_left + 5.5}] 1.0
+    lay_paint m4 [expr {$dnw_left + 3.5}] -1.0 -79.5 1.0
+    lay_paint m4 -81.5 -8.0 -79.5 8.0
 
     # split: XC1 top plates out to a bar, a trunk on the axis, equal drops to R1 and C3
     net_pair m4 -48.6 3.9 -45.5 33.1
-    net_paint m4 -47.5 -33.1 -45.5 33.1
-    net_paint m4 -47.5 -1.0 -18.6 1.0
-    net_paint m4 -20.6 -7.0 -18.6 8.0
-    net_via {via1 via2 via3} -20.6 6.2 -18.6 7.9
+    lay_paint m4 -47.5 -33.1 -45.5 33.1
+    lay_paint m4 -47.5 -1.0 -18.6 1.0
+    lay_paint m4 -20.6 -7.0 -18.6 8.0
+    lay_via {via1 via2 via3} -20.6 6.2 -18.6 7.9
 
     # pad straps: R1 both ends, R5 both ends
     foreach y [list $series_y [expr {-$shunt_y}]] {
         foreach side {-1 1} {
-            net_paint m1 [expr {$slot_x - $pad_x}] [expr {$y + $side * $pad_in}] \
+            lay_paint m1 [expr {$slot_x - $pad_x}] [expr {$y + $side * $pad_in}] \
                 [expr {$slot_x + $pad_x}] [expr {$y + $side * $pad_out}]
         }
     }
 
     # outi and outq: series arm to shunt arm by equal m4 links, a tap from each to the output bar and stub
-    net_via {via1 via2 via3} -29.5 19.1 -27.5 20.8
-    net_via {via1 via2 via3} -29.5 -30.4 -27.5 -28.7
-    net_paint m4 -29.5 19.0 -27.5 28.9
-    net_paint m4 -29.5 -30.5 -27.5 -20.7
+    lay_via {via1 via2 via3} -29.5 19.1 -27.5 20.8
+    lay_via {via1 via2 via3} -29.5 -30.4 -27.5 -28.7
+    lay_paint m4 -29.5 19.0 -27.5 28.9
+    lay_paint m4 -29.5 -30.5 -27.5 -20.7
     net_pair m4 -29.5 23.5 -7.5 25.5
     net_pair m4 -9.5 23.5 -7.5 51.0
     net_via_pair via3 -9.5 49.0 -7.5 51.0
@@ -197,20 +201,20 @@ proc net_core_net {{c4 8.5} {dir build}} {
     net_pair m1 -13.0 43.5 -12.0 53.2
 
     # vss_in: shunt plates and pads to the ring, guards to an inner bus between XC1 and the slots
-    net_paint m3 -35.0 43.0 -22.0 53.6
-    net_via via2 -35.0 51.1 -22.0 53.5
-    net_via via1 -35.0 -43.3 -22.0 -41.6
-    net_paint m2 -35.0 -53.6 -22.0 -41.6
-    net_paint m2 -45.5 -53.6 -42.5 53.6
+    lay_paint m3 -35.0 43.0 -22.0 53.6
+    lay_via via2 -35.0 51.1 -22.0 53.5
+    lay_via via1 -35.0 -43.3 -22.0 -41.6
+    lay_paint m2 -35.0 -53.6 -22.0 -41.6
+    lay_paint m2 -45.5 -53.6 -42.5 53.6
     foreach y [list $series_y [expr {-$shunt_y}]] {
-        net_paint m1 -45.3 [expr {$y - 7.0}] -41.2 [expr {$y + 7.0}]
-        net_via via1 -45.2 [expr {$y - 6.0}] -42.8 [expr {$y + 6.0}]
+        lay_paint m1 -45.3 [expr {$y - 7.0}] -41.2 [expr {$y + 7.0}]
+        lay_via via1 -45.2 [expr {$y - 6.0}] -42.8 [expr {$y + 6.0}]
     }
 
     # XC4's bottom plate to the left ring, clear of the rfin via
-    net_paint m3 [expr {$dnw_left + 0.2}] -4.45 [expr {$shunt_x - $c4 / 2.0}] -2.0
-    net_via via2 [expr {$dnw_left + 0.5}] -4.2 [expr {$dnw_left + 2.9}] -2.25
-    net_paint m2 $edge -7.0 [expr {$dnw_left + 3.2}] -4.0
+    lay_paint m3 [expr {$dnw_left + 0.2}] -4.45 [expr {$shunt_x - $c4 / 2.0}] -2.0
+    lay_via via2 [expr {$dnw_left + 0.5}] -4.2 [expr {$dnw_left + 2.9}] -2.25
+    lay_paint m2 $edge -7.0 [expr {$dnw_left + 3.2}] -4.0
 
     # ports
     net_label rfin m3 $edge -1.0 [expr {$edge + 1.0}] 1.0
@@ -218,7 +222,7 @@ proc net_core_net {{c4 8.5} {dir build}} {
     net_label outq m3 -1.0 -51.0 0.0 -49.0
     net_label vss_in m2 $edge -7.0 [expr {$edge + 1.0}] -4.0
     net_label vss m1 -1.2 -10.0 0.0 10.0
-    net_box -40.0 -1.0 -38.0 1.0
+    lay_box -40.0 -1.0 -38.0 1.0
     label split c m4
 
     select top cell
@@ -247,16 +251,6 @@ proc vga_label {side layer name x y} {
     set y [expr {$side * $y}]
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
-}
-
-# Kit device, saved in the working folder
-proc vga_device {device settings} {
-    set parameters [magic::gencell_defaults $device sky130 $settings]
-    set parameters [sky130::${device}_check $parameters]
-    set cell [magic::gencell_makecell sky130::$device {*}$parameters]
-    load $cell
-    save $cell
-    return $cell
 }
 
 # Shorten the pair's diffusion contacts to the strapped half of each column: drains (odd) keep the
@@ -449,13 +443,13 @@ proc vga_core_vgas {} {
     # start from an empty cell: load would read an old core_vgas.mag and paint over it
     file delete -force core_vgas.mag
 
-    set mim [vga_device sky130_fd_pr__cap_mim_m3_1 [dict create w 19.9 l 19.9 nx 2 ny 2]]
-    set resistor [vga_device sky130_fd_pr__res_high_po_0p35 [dict create l 10 guard 0]]
-    set fet_tail [vga_device sky130_fd_pr__nfet_01v8 [dict create w 2.5 l 0.15 nf 100 guard 1 viagb 100 viagt 100]]
+    set mim [lay_device sky130_fd_pr__cap_mim_m3_1 [dict create w 19.9 l 19.9 nx 2 ny 2]]
+    set resistor [lay_device sky130_fd_pr__res_high_po_0p35 [dict create l 10 guard 0]]
+    set fet_tail [lay_device sky130_fd_pr__nfet_01v8 [dict create w 2.5 l 0.15 nf 100 guard 1 viagb 100 viagt 100]]
     # The pair's drain m1 covers only the axis half of each column and its source m1 the other half, so
     # neighbouring columns barely face each other: that coupling is tail to sum, and word 0 leaks through it.
     # The generator's even columns are its drains (viadrn), which are our sources; "+" anchors at the bottom.
-    set fet_pair [vga_device sky130_fd_pr__nfet_01v8 [dict create w 2.5 l 0.15 nf 60 guard 1 viagb 100 viagt 100 viasrc +30 viadrn -30]]
+    set fet_pair [lay_device sky130_fd_pr__nfet_01v8 [dict create w 2.5 l 0.15 nf 60 guard 1 viagb 100 viagt 100 viasrc +30 viadrn -30]]
     vga_pair_contacts $fet_pair 60
     set cells [list $mim $resistor $fet_tail $fet_pair]
 
@@ -479,24 +473,6 @@ proc vga_core_vgas {} {
 
 # ---- the core: network and VGAs placed, load and decoupling drawn beside them, ports labelled
 
-proc core_paint {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# stacked vias over one box, each metal 0.1 um beyond it
-proc core_via {vias x1 y1 x2 y2} {
-    set metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}}
-    foreach via $vias {
-        foreach metal [dict get $metals $via] {
-            core_paint $metal [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-        }
-    }
-    foreach via $vias {
-        core_paint $via $x1 $y1 $x2 $y2
-    }
-}
-
 proc core_place {cell x y {orient 0}} {
     load core
     getcell $cell $orient child 0 0 parent ${x}um ${y}um
@@ -504,7 +480,7 @@ proc core_place {cell x y {orient 0}} {
 
 # a port label on plain metal painted in the top cell
 proc core_label {name layer x1 y1 x2 y2} {
-    core_paint $layer $x1 $y1 $x2 $y2
+    lay_paint $layer $x1 $y1 $x2 $y2
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make
@@ -523,7 +499,7 @@ proc core_turn {orient px py x y} {
 proc core_turn_paint {layer orient x y x1 y1 x2 y2} {
     lassign [core_turn $orient $x1 $y1 $x $y] ax ay
     lassign [core_turn $orient $x2 $y2 $x $y] bx by
-    core_paint $layer [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]
+    lay_paint $layer [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]
 }
 
 # MIM decoupling array centred at (x, y). Bottom plates joined by an m3 sheet; top plates by an m4 bar on the
@@ -546,24 +522,15 @@ proc core_decap {cell nx ny x y orient} {
 
 # a box above the axis (side 1) or its image below it (side -1)
 proc core_side_paint {side layer x1 y1 x2 y2} {
-    core_paint $layer $x1 [expr {min($side * $y1, $side * $y2)}] $x2 [expr {max($side * $y1, $side * $y2)}]
+    lay_paint $layer $x1 [expr {min($side * $y1, $side * $y2)}] $x2 [expr {max($side * $y1, $side * $y2)}]
 }
 
 proc core_side_via {side vias x1 y1 x2 y2} {
-    core_via $vias $x1 [expr {min($side * $y1, $side * $y2)}] $x2 [expr {max($side * $y1, $side * $y2)}]
+    lay_via $vias $x1 [expr {min($side * $y1, $side * $y2)}] $x2 [expr {max($side * $y1, $side * $y2)}]
 }
 
 proc core_side_label {side name layer x1 y1 x2 y2} {
     core_label $name $layer $x1 [expr {min($side * $y1, $side * $y2)}] $x2 [expr {max($side * $y1, $side * $y2)}]
-}
-
-proc core_device {device parameters} {
-    set p [magic::gencell_defaults $device sky130 $parameters]
-    set p [sky130::${device}_check $p]
-    set name [magic::gencell_makecell sky130::$device {*}$p]
-    load $name
-    save $name
-    return $name
 }
 
 proc core_core {} {
@@ -581,35 +548,35 @@ proc core_core {} {
     core_place core_vgas $gap 0
 
     # summing load: six bars turned to lie along x, sum pads on the left and vdd pads on the right
-    set load [core_device sky130_fd_pr__res_high_po_5p73 [dict create l 4.75 nx 6 guard 1 viagl 100 viagr 100]]
-    set dump [core_device sky130_fd_pr__cap_mim_m3_1 [dict create w 30 l 30 nx 8 ny 2]]
-    set supply [core_device sky130_fd_pr__cap_mim_m3_1 [dict create w 30 l 30 nx 7 ny 4]]
+    set load [lay_device sky130_fd_pr__res_high_po_5p73 [dict create l 4.75 nx 6 guard 1 viagl 100 viagr 100]]
+    set dump [lay_device sky130_fd_pr__cap_mim_m3_1 [dict create w 30 l 30 nx 8 ny 2]]
+    set supply [lay_device sky130_fd_pr__cap_mim_m3_1 [dict create w 30 l 30 nx 7 ny 4]]
     load core
     set load_x [expr {$vga_right + 8.0}]
     core_place $load $load_x 0 90
 
     # outi and outq into the VGA inputs
     foreach y {49.0 -51.0} {
-        core_paint m3 -0.5 $y [expr {$gap + 0.5}] [expr {$y + 2.0}]
+        lay_paint m3 -0.5 $y [expr {$gap + 0.5}] [expr {$y + 2.0}]
     }
 
     # sum: the VGAs' m3 on the axis into an m1-to-m3 bar over the left pads
     set sum_x1 [expr {$load_x - 4.4}]
     set sum_x2 [expr {$load_x - 2.35}]
-    core_paint m1 $sum_x1 -18.4 $sum_x2 18.4
-    core_via {via1 via2} [expr {$sum_x1 + 0.2}] -17.9 [expr {$sum_x2 - 0.2}] 17.9
-    core_paint m3 [expr {$vga_right - 0.5}] -2.0 [expr {$sum_x1 + 0.5}] 2.0
+    lay_paint m1 $sum_x1 -18.4 $sum_x2 18.4
+    lay_via {via1 via2} [expr {$sum_x1 + 0.2}] -17.9 [expr {$sum_x2 - 0.2}] 17.9
+    lay_paint m3 [expr {$vga_right - 0.5}] -2.0 [expr {$sum_x1 + 0.5}] 2.0
 
     # vdd: the right pads up to m4 and across to the decoupling array's bar
     set vdd_x1 [expr {$load_x + 2.35}]
     set vdd_x2 [expr {$load_x + 4.4}]
-    core_paint m1 $vdd_x1 -18.4 $vdd_x2 18.4
-    core_via {via1 via2 via3} [expr {$vdd_x1 + 0.2}] -17.9 [expr {$vdd_x2 - 0.2}] 17.9
+    lay_paint m1 $vdd_x1 -18.4 $vdd_x2 18.4
+    lay_via {via1 via2 via3} [expr {$vdd_x1 + 0.2}] -17.9 [expr {$vdd_x2 - 0.2}] 17.9
     # the array stands clear of the dump arrays, whose right edge is at x = 140
     set supply_bar 141.5
     set supply_x [expr {$supply_bar + 2.4 + 0.4 + 4 * 31.6 / 2.0}]
     core_decap $supply 7 4 $supply_x 0 270
-    core_paint m4 $vdd_x1 -18.0 [expr {$supply_bar + 1.0}] 18.0
+    lay_paint m4 $vdd_x1 -18.0 [expr {$supply_bar + 1.0}] 18.0
     core_label vdd m4 $vdd_x1 -1.0 $vdd_x2 1.0
 
     # dump decoupling: one 8 x 2 array over each VGA, its bar on the VGA's vdump strap
