@@ -15,7 +15,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists rtl test check states crossings blocks core layout clean
+.PHONY: all setup netlists rtl test check states table crossings blocks core layout clean
 
 all: netlists rtl
 
@@ -82,6 +82,11 @@ check: test netlists rtl build/folded/core.spice
 # the 16 states at one corner: a locked corner's name, or a process (tt, ss, ff) with TEMP and VDD
 states: setup netlists build/folded/core.spice
 	$(PY) -m ramvsum.at_corner states "$(CORNER)" "$(TEMP)" "$(VDD)"
+
+# the phase table searched on the behavioural model and confirmed on the whole circuit, at one corner as for
+# states; build/table/CORNER/ gets the table and the serial frames that load it
+table: setup netlists build/folded/core.spice
+	$(PY) -m ramvsum.at_corner table "$(CORNER)" "$(TEMP)" "$(VDD)"
 
 clean:
 	rm -rf build

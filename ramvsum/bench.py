@@ -104,22 +104,41 @@ def circuit(vdd, bits_from_sources=True, source="vs src 0 dc 0 ac 1"):
     The code bits are DC sources behind 1 kohm when bits_from_sources is set; otherwise the
     caller drives nodes wi4..wq0 itself.
     """
+    lines = input_port(source) + [
+        f"rload rfout 0 {R_PORT} noisy=0",
+        f"vsupply board 0 dc {vdd}",
+    ]
+    lines += package_leads()
+    lines += references_and_bits(bits_from_sources)
+    lines.append("xdut rfin rfout ibias idac " + " ".join(bit_names("wi") + bit_names("wq")) + " vdd vss vdd_buf vss_buf vdd_dump vss_in ramvsum")
+    return "\n".join(lines)
+
+
+def input_port(source):
+    """The 50 ohm source and the off-chip coil into rfin."""
     r_coil = 2 * math.pi * FREQUENCY * L_COIL / Q_COIL
-    lines = [
+    return [
         "* ports and input coil",
         source,
         f"rsource src port {R_PORT} noisy=0",
         f"lcoil port coil {L_COIL:.4g}",
         f"rcoil coil rfin {r_coil:.4g}",
-        f"rload rfout 0 {R_PORT} noisy=0",
-        "* supplies through the package: bond wires to the supply pads, down-bonds to the ground pads",
-        f"vsupply board 0 dc {vdd}",
     ]
+
+
+def package_leads():
+    """Bond wires from the board supply to the supply pads, down-bonds from the ground pads to board ground."""
+    lines = ["* supplies through the package: bond wires to the supply pads, down-bonds to the ground pads"]
     for pad in SUPPLY_PADS:
         lines += [f"l{pad} board {pad}_lead {L_VDD:.4g}", f"r{pad} {pad}_lead {pad} {R_VDD}"]
     for pad in GROUND_PADS:
         lines += [f"l{pad} {pad}_lead 0 {L_VSS:.4g}", f"r{pad} {pad} {pad}_lead {R_VSS}"]
-    lines += [
+    return lines
+
+
+def references_and_bits(bits_from_sources=True):
+    """Reference currents from the board supply and, when asked, the code bits as DC sources behind 1 kohm."""
+    lines = [
         "* references drawn from the same supply",
         f"ibias board ibias {I_BIAS:.4g}",
         f"ribias board ibias {R_REFERENCE:.4g}",
@@ -131,8 +150,15 @@ def circuit(vdd, bits_from_sources=True, source="vs src 0 dc 0 ac 1"):
         for name in bit_names("wi") + bit_names("wq"):
             lines.append(f"v{name} {name}_drive 0 dc 0")
             lines.append(f"r{name} {name}_drive {name} {R_BIT:.4g}")
-    lines.append("xdut rfin rfout ibias idac " + " ".join(bit_names("wi") + bit_names("wq")) + " vdd vss vdd_buf vss_buf vdd_dump vss_in ramvsum")
-    return "\n".join(lines)
+    return lines
+
+
+def word_sources(pair, vdd):
+    """(source, volts) for each code bit of a word pair, I word first, MSB first."""
+    settings = []
+    for prefix, word in zip(("wi", "wq"), pair):
+        settings += [(f"v{name}", level) for name, level in zip(bit_names(prefix), word_levels(word, vdd))]
+    return settings
 
 
 def environment():

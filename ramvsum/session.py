@@ -104,6 +104,15 @@ class Session:
         if status != 0 or bad:
             raise SimulationError("netlist did not load: " + "; ".join(bad or self.lines[start:][-3:]))
 
+    def use(self, title):
+        """Make the loaded circuit with this title line the current one; ngspice numbers them newest first."""
+        for line in self.command("setcirc")[1:]:
+            fields = line.split("\t")
+            if fields[-1].strip() == title.strip():
+                self.command(f"setcirc {fields[-2].strip()}")
+                return
+        raise SimulationError(f"no loaded circuit has the title '{title}'")
+
     def vector(self, name):
         """A vector of the current plot as a numpy array (complex where ngspice holds it so)."""
         info = self.lib.ngGet_Vec_Info(name.encode())

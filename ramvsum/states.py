@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from ramvsum import bench, measure, search
+from ramvsum import bench, measure, model, ports, search, spi
 from ramvsum.measure import MeasurementError
 from ramvsum.noise import nf_db
 from ramvsum.session import Session
@@ -22,9 +22,8 @@ class Whole:
         self.runs = 0
 
     def set_words(self, pair):
-        for prefix, word in zip(("wi", "wq"), pair):
-            for name, level in zip(bench.bit_names(prefix), bench.word_levels(word, self.vdd)):
-                self.session.alter(f"v{name}", level)
+        for source, level in bench.word_sources(pair, self.vdd):
+            self.session.alter(source, level)
 
     def s21(self, pair):
         self.set_words(pair)
@@ -33,6 +32,14 @@ class Whole:
         self.session.destroy()
         self.runs += 1
         return complex(value)
+
+    def dc_sum(self, pair):
+        """Sum's DC level at a word pair."""
+        self.set_words(pair)
+        self.session.command("op")
+        value = float(np.real(self.session.value("xdut.sum")))
+        self.session.destroy()
+        return value
 
     def band(self, pair):
         """S21 at 2.3 GHz and S11 over the band."""
@@ -61,8 +68,11 @@ class Whole:
         return nf_db(abs(onoise), abs(gain), bench.R_PORT)
 
 
+TITLE = "* ramvsum states bench"
+
+
 def deck(header, netlist, vdd, root=bench.ROOT):
-    return "\n".join(["* ramvsum states bench", f".include {header}", bench.includes(netlist, root),
+    return "\n".join([TITLE, f".include {header}", bench.includes(netlist, root),
                       bench.circuit(vdd), ".end"])
 
 
@@ -90,6 +100,7 @@ def search_and_confirm(whole, out=print):
     phases = np.degrees(np.angle(s21))
     gains = 20 * np.log10(np.abs(s21))
     figures = {
+        "s21": s21,
         "phase": measure.phase_rms_deg(phases),
         "amp": measure.amp_rms_db(gains),
         "gain": measure.gain_min_db(gains),
@@ -137,6 +148,63 @@ def report(figures, record, label, conditions="", out=print):
     out(f"iso_min_db = {isolation:.2f}")
 
 
+def model_table(whole, built, confirmed_s21, final, label, folder, out=print):
+    """The model against the confirmed states, then the 16 pairs searched on the model and confirmed on the whole circuit."""
+    table = model.s21_table(built)
+    agreement = model.agreement(np.array([table[pair] for pair in final]), confirmed_s21)
+    out(f"behavioural model against the confirmed states at {label}, phase relative to state 0")
+    out(" state   wi  wq  model deg  confirmed deg  difference deg")
+    relative_model = np.degrees(np.angle([table[pair] / table[final[0]] for pair in final]))
+    relative_confirmed = np.degrees(np.angle(confirmed_s21 / confirmed_s21[0]))
+    for state, (wi, wq) in enumerate(final):
+        out(f"  {state:4d}  {wi:3d} {wq:3d}  {measure.wrap_deg(relative_model[state]):9.2f}  "
+            f"{measure.wrap_deg(relative_confirmed[state]):13.2f}  {agreement.errors[state]:14.3f}")
+    out(f"worst model difference: state {agreement.state} ({agreement.errors[agreement.state]:+.3f} deg) at {label}")
+    out(f"model_err_deg = {agreement.value:.4f}")
+
+    pairs, _, _ = search.initial_table(table)
+    on_model = np.array([table[pair] for pair in pairs])
+    on_circuit = np.array([whole.s21(pair) for pair in pairs])
+    out(f"table searched on the model at {label}, each pair confirmed on the whole circuit at 2.3 GHz")
+    out(" state   wi  wq  model dB  model err deg  circuit dB  circuit err deg")
+    columns = []
+    for values in (on_model, on_circuit):
+        phases = np.degrees(np.angle(values))
+        gains = 20 * np.log10(np.abs(values))
+        columns.append((gains, measure.phase_errors_deg(phases), measure.phase_rms_deg(phases),
+                        measure.amp_rms_db(gains), measure.gain_min_db(gains)))
+    for state, (wi, wq) in enumerate(pairs):
+        out(f"  {state:4d}  {wi:3d} {wq:3d}  {columns[0][0][state]:8.2f}  {columns[0][1][state]:13.2f}  "
+            f"{columns[1][0][state]:10.2f}  {columns[1][1][state]:15.2f}")
+    for name, (_, _, phase, amp, gain) in zip(("model", "circuit"), columns):
+        out(f"model table on the {name}: worst phase error state {phase.state} ({phase.worst:+.2f} deg), worst "
+            f"amplitude error state {amp.state} ({amp.worst:+.2f} dB), least gain state {gain.state} at {label}")
+        out(f"model_table_{name}_phase_rms_deg = {phase.value:.4f}")
+        out(f"model_table_{name}_amp_rms_db = {amp.value:.4f}")
+        out(f"model_table_{name}_gain_min_db = {gain.value:.4f}")
+    confirmed_phases = np.degrees(np.angle(confirmed_s21))
+    confirmed_gains = 20 * np.log10(np.abs(confirmed_s21))
+    out(f"whole-circuit search at {label}: RMS phase {measure.phase_rms_deg(confirmed_phases).value:.3f} deg, "
+        f"RMS amplitude {measure.amp_rms_db(confirmed_gains).value:.3f} dB; model table on the circuit: "
+        f"{columns[1][2].value:.3f} deg, {columns[1][3].value:.3f} dB")
+    write_table(folder, pairs, label)
+    return agreement
+
+
+def write_table(folder, pairs, label):
+    """The model's table as the serial port loads it: one write frame a state, and the bits that mosi sends."""
+    header = [f"# ramvsum phase table at {label}, searched on the behavioural model and confirmed on the whole",
+              "# circuit; written by ramvsum.states (make table)"]
+    rows = header + ["# address  wi  wq  frame"]
+    bits = header + ["# one write frame a line, the 16 mosi bits in the order sent (first bit first)"]
+    for address, (wi, wq) in enumerate(pairs):
+        frame = spi.Frame.write(address, wi, wq)
+        rows.append(f"{address:9d} {wi:3d} {wq:3d}  0x{frame.word:04x}")
+        bits.append("".join(str(bit) for bit in frame.mosi_bits()))
+    (folder / "table.txt").write_text("\n".join(rows) + "\n")
+    (folder / "frames.txt").write_text("\n".join(bits) + "\n")
+
+
 def main():
     signoff = bench.environment()
     if signoff is None:
@@ -144,14 +212,27 @@ def main():
         return 2
     label = signoff["label"]
     try:
+        vdd = signoff["vdd"]
         session = Session(log_path=signoff["folder"] / "ngspice.log")
-        session.load(deck(signoff["header"], signoff["netlist"], signoff["vdd"]))
-        whole = Whole(session, signoff["vdd"])
-        figures, record, _ = search_and_confirm(whole)
+        session.load(ports.deck(signoff["header"], signoff["netlist"], vdd))
+        session.load(ports.package_deck(vdd))
+        session.load(deck(signoff["header"], signoff["netlist"], vdd))
+        whole = Whole(session, vdd)
+        figures, record, final = search_and_confirm(whole)
+        report(figures, record, label, signoff["conditions"])
+        if signoff["seed"]:
+            print(f"the behavioural model is built on the nominal devices of each corner, not on mismatch sample "
+                  f"{signoff['seed']}; this sample's table is searched on its own transistors above")
+        else:
+            levels = ports.grid(whole.dc_sum((0, 0)), whole.dc_sum((search.WORDS - 1, search.WORDS - 1)))
+            built, port_runs = ports.build(session, vdd, session.use, levels)
+            session.use(TITLE)
+            print(f"{port_runs} port analyses for the behavioural model, sum held at "
+                  + ", ".join(f"{level:.3f}" for level in levels) + " V")
+            model_table(whole, built, figures["s21"], final, label, signoff["folder"])
     except MeasurementError as error:
         print(f"states failed at {label}: {error}", file=sys.stderr)
         return 1
-    report(figures, record, label, signoff["conditions"])
     print(f"{whole.runs} whole-circuit analyses in one session")
     print(f"mos_devices = {bench.mos_count(signoff['netlist'])}")
     print(f"core_wiring_ff = {bench.core_wiring_ff(signoff['netlist']):.1f}")

@@ -67,7 +67,7 @@ the table above; the table is searched again at each corner and each mismatch sa
 
 At tt alone: input P1dB at state 8 -2.30 / -2.51 dBm (limit -8 dBm); supply power 44.7 / 45.3 mW at word pair (0, 0),
 the largest of (0, 0), (16, 16) and (31, 31) (limit 50 mW); the main function at typical 0.77 / 0.76 deg (limit 3 deg).
-The model row has no figure yet: the behavioural model is not built. NF keeps its 1 dB design margin at every corner on
+NF keeps its 1 dB design margin at every corner on
 the extracted core (worst 14.75 dB at ss_hot). The two stability rows were added with the drawn core, so the schematic
 run has no figure for them. signoff labels every row "met on the schematic" because the buffer, DACs and bias have no
 layout; the core in those runs is the extracted one (`states` prints `core_wiring_ff`, 7,933 fF, where the schematic
@@ -123,6 +123,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 
 ```
 make states CORNER=ss TEMP=-40         # the 16 states at one corner: table search, refinement, confirmation
+make table CORNER=ss TEMP=-40          # the table searched on the behavioural model, confirmed, into build/table/
 make core                              # draw the core, extract it, then signoff run signoff/core.toml
 make blocks CORNER=ss_hot              # block design benches on the schematic leaves, at one corner
 make crossings                         # block benches, states and stability at the crossings, into doc/crossings.md
@@ -139,8 +140,13 @@ corner named, then signoff's row lines. CORNER takes two forms:
 | a locked corner (`CORNER=ss_hot_lowrc`) | that corner as locked; TEMP and VDD, if given, replace its temperature and supply |
 | a process (`CORNER=ss TEMP=-40`) | the locked corner of that process nearest in temperature (ss_cold here), with its supply and passives, at TEMP and VDD where given; without TEMP the one nearest 27 C, and the first in the lock on a tie |
 
-It exits non-zero when the run fails or a row that the bench measures is missed. The model row, which `states` has no
-figure for yet, is printed and stands in `signoff/pending`.
+Its exit status is signoff's own: non-zero when the run fails or a row that the bench measures is missed.
+
+`make table CORNER=ss TEMP=-40` takes the same forms. It runs the same `states` bench, which searches the 16 word
+pairs on the behavioural model (every pair tried), confirms each on the whole circuit and prints both, with the worst
+state and the corner named; it then copies the table as the serial port loads it into `build/table/CORNER/`:
+`table.txt` (address, words and the 16-bit write frame of each state) and `frames.txt` (the mosi bits of each
+frame, in the order that `tran` sends them).
 
 ## How the table is searched
 
@@ -152,6 +158,30 @@ neighbourhood, and the 16 pairs are then confirmed (.ac at 2.3 GHz, S11 from 2.2
 bench prints each state's gain, phase, error and prediction, the worst state, the I-Q span, each VGA's word-0
 isolation, and `mid_offset_deg`, state 8 against the superposition of its own pair's two single-VGA sweeps (a shared
 pad whose current moves with the state turns it).
+
+## The behavioural model
+
+`ramvsum/model.py` builds each word pair's S21 at 2.3 GHz from block runs at the same corner, and `ramvsum/ports.py`
+runs the blocks inside the `states` bench, in the same libngspice session, on `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST` (the extracted core where it is drawn). The blocks are port runs of the top netlist with the
+buffer's input cut off `sum`:
+
+- the core side (core, both DACs, bias) with each pad and `sum` on an ideal source: one VGA swept over its 32 words
+  with the other at word 0, at three DC levels of `sum` spanning its level on the whole circuit from word pair
+  (31, 31) to (0, 0). Each run gives the short-circuit currents at `sum` and the four pads for the input at 1 V, the
+  5 x 5 port admittance and the DC current at `sum`;
+- the buffer into 50 ohm at the same three levels (its port admittance and its output for each port);
+- the package alone, each pad's lead impedance.
+
+A pair takes both VGAs' responses by superposition at each level, sits at the level where the DC current at `sum`
+balances, and the node equation of `sum` and the six pads through the leads gives S21 (the module's docstring has the
+equations). Sum's DC level moves by about half a volt over the word pairs, and the steering devices' output moves with
+it: built at each VGA's own level, the model missed the confirmed states by 2.5 deg at tt; at the pair's own level it
+agrees to about 0.25 deg. `states` prints the model against the 16 confirmed states (`model_err_deg`, phase relative to
+state 0), then searches the table on the model and confirms those 16 pairs on the whole circuit. The model is built
+on the nominal devices of each corner; a mismatch sample's table is searched on its own transistors, and such a run
+prints no model figures. Coupling between the core side and the buffer other than at `sum` (their shared bias net)
+is left out of the model.
 
 ## The transient bench
 
