@@ -15,7 +15,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists rtl test check states table crossings blocks core layout clean
+.PHONY: all setup netlists rtl test check states table sparams crossings blocks core layout clean
 
 all: netlists rtl
 
@@ -87,6 +87,11 @@ states: setup netlists build/folded/core.spice
 # states; build/table/CORNER/ gets the table and the serial frames that load it
 table: setup netlists build/folded/core.spice
 	$(PY) -m ramvsum.at_corner table "$(CORNER)" "$(TEMP)" "$(VDD)"
+
+# the 16 states' S-parameters, 1 to 4 GHz, at one corner (a process or a locked corner's name), into
+# build/sparams/CORNER/ and read back with scikit-rf
+sparams: setup netlists build/folded/core.spice
+	$(PY) -m ramvsum.at_corner sparams "$(CORNER)" "$(TEMP)" "$(VDD)"
 
 clean:
 	rm -rf build

@@ -8,22 +8,40 @@ from ramvsum.bench import ROOT
 from ramvsum.measure import MeasurementError
 
 CONFIG = "signoff/ramvsum.toml"
-# `make table` is the states bench, with the phase table it writes copied out of signoff's run folder
+# `make table` is the states bench, with the phase table it writes copied out of signoff's run folder;
+# `make sparams` is a bench of its own configuration, with its Touchstone files copied out and read back
 TABLE_FILES = ("table.txt", "frames.txt")
+SPARAMS_CONFIG = "benches/whole/sparams.toml"
+SPARAMS_FILES = tuple(f"state{state:02d}.s2p" for state in range(16))
+# what each name runs: (configuration, bench, files copied out of its run folder)
+RUNS = {"table": (CONFIG, "states", TABLE_FILES), "sparams": (SPARAMS_CONFIG, "sparams", SPARAMS_FILES)}
 
 
-def copy_table(run, out):
-    """The model's phase table and its frames from the states run folder into `out`; a missing file fails."""
-    folders = sorted(path.parent for path in Path(run).glob("spec/states/*/table.txt"))
+def copy_out(run, bench, names, out):
+    """The named files from the bench's one run folder into `out`; a missing or empty file fails."""
+    folders = sorted(path.parent for path in Path(run).glob(f"spec/{bench}/*/{names[0]}"))
     if len(folders) != 1:
-        raise MeasurementError(f"{len(folders)} states runs wrote a phase table under {run}, not one")
+        raise MeasurementError(f"{len(folders)} {bench} runs wrote {names[0]} under {run}, not one")
     out.mkdir(parents=True, exist_ok=True)
-    for name in TABLE_FILES:
+    for name in names:
         source = folders[0] / name
         if not source.is_file() or not source.read_text().strip():
-            raise MeasurementError(f"the states run wrote no {name}")
+            raise MeasurementError(f"the {bench} run wrote no {name}")
         (out / name).write_text(source.read_text())
-    return [out / name for name in TABLE_FILES]
+    return [out / name for name in names]
+
+
+def show(bench, written, label):
+    """Print what was copied out: the table as text, the Touchstone files as the band's figures."""
+    if bench == "sparams":
+        from ramvsum import touchstone
+
+        touchstone.report([touchstone.read(path) for path in written], label)
+        print(f"Touchstone files in {written[0].parent.relative_to(ROOT)}")
+        return
+    for path in written:
+        print(f"== {path.relative_to(ROOT)}")
+        print(path.read_text(), end="")
 
 
 def main(argv):
@@ -39,10 +57,10 @@ def main(argv):
         print(f"{bench}: {error}", file=sys.stderr)
         return 2
     suffix = "".join(f"_{key}{value:g}" for key, value in at.items())
-    simulated = "states" if bench == "table" else bench
+    config, simulated, names = RUNS.get(bench, (CONFIG, bench, ()))
     out = ROOT / "build" / bench / f"{corner}{suffix}"
-    run = out / "run" if bench == "table" else out
-    command = ["signoff", "sim", CONFIG, simulated, "--corner", corner, "--samples", "0", "--out", str(run)]
+    run = out / "run" if names else out
+    command = ["signoff", "sim", config, simulated, "--corner", corner, "--samples", "0", "--out", str(run)]
     for key, value in at.items():
         command += ["--at", f"{key}={value:g}"]
     print(f"{bench}: {name} runs as locked corner {corner}" + "".join(f", {key} {value:g}" for key, value in at.items()))
@@ -52,15 +70,12 @@ def main(argv):
         print(log.read_text(), end="")
     print(done.stdout, end="")
     print(done.stderr, end="", file=sys.stderr)
-    if bench == "table" and done.returncode == 0:
+    if names and done.returncode == 0:
         try:
-            written = copy_table(run, out)
+            show(bench, copy_out(run, simulated, names, out), corner + suffix)
         except MeasurementError as error:
-            print(f"table: {error}", file=sys.stderr)
+            print(f"{bench}: {error}", file=sys.stderr)
             return 1
-        for path in written:
-            print(f"== {path.relative_to(ROOT)}")
-            print(path.read_text(), end="")
     return done.returncode
 
 

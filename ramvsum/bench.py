@@ -22,6 +22,8 @@ R_VSS = 0.03
 # the core's supply, the buffer's and the dumped current's; the core's ground, the buffer's and the input network's
 SUPPLY_PADS = ("vdd", "vdd_buf", "vdd_dump")
 GROUND_PADS = ("vss", "vss_buf", "vss_in")
+# the pads in the order of the IP's pins
+PAD_ORDER = ("vdd", "vss", "vdd_buf", "vss_buf", "vdd_dump", "vss_in")
 
 I_BIAS = 100e-6
 I_DAC = 20e-6
@@ -110,20 +112,22 @@ def circuit(vdd, bits_from_sources=True, source="vs src 0 dc 0 ac 1"):
     ]
     lines += package_leads()
     lines += references_and_bits(bits_from_sources)
-    lines.append("xdut rfin rfout ibias idac " + " ".join(bit_names("wi") + bit_names("wq")) + " vdd vss vdd_buf vss_buf vdd_dump vss_in ramvsum")
+    lines.append(dut())
     return "\n".join(lines)
 
 
-def input_port(source):
-    """The 50 ohm source and the off-chip coil into rfin."""
+def dut(extra=(), top="ramvsum"):
+    """The IP's instance, its pins as the benches name them, with `extra` nodes for a cut top netlist."""
+    pins = ["rfin", "rfout", "ibias", "idac"] + bit_names("wi") + bit_names("wq") + list(PAD_ORDER) + list(extra)
+    return "xdut " + " ".join(pins) + f" {top}"
+
+
+def input_port(source, resistor=True):
+    """The 50 ohm source and the off-chip coil into rfin; a port source that holds its own 50 ohm needs no resistor."""
     r_coil = 2 * math.pi * FREQUENCY * L_COIL / Q_COIL
-    return [
-        "* ports and input coil",
-        source,
-        f"rsource src port {R_PORT} noisy=0",
-        f"lcoil port coil {L_COIL:.4g}",
-        f"rcoil coil rfin {r_coil:.4g}",
-    ]
+    lines = ["* ports and input coil", source]
+    lines += [f"rsource src port {R_PORT} noisy=0"] if resistor else []
+    return lines + [f"lcoil port coil {L_COIL:.4g}", f"rcoil coil rfin {r_coil:.4g}"]
 
 
 def package_leads():

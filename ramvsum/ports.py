@@ -64,7 +64,6 @@ def source(port):
 
 
 def deck(header, netlist, vdd, root=bench.ROOT):
-    pins = " ".join(bench.bit_names("wi") + bench.bit_names("wq"))
     lines = [PORTS_TITLE, f".include {header}", bench.includes(netlist, root),
              cut_top((root / TOP).read_text())]
     lines += bench.input_port("vs src 0 dc 0 ac 0")
@@ -77,7 +76,7 @@ def deck(header, netlist, vdd, root=bench.ROOT):
     lines += ["* sum and the buffer's input each on a source of its own, at the DC level of the run",
               f"{source('sum')} sum 0 dc {vdd / 2:.6g} ac 0", f"{source('bufin')} bufin 0 dc {vdd / 2:.6g} ac 0"]
     lines += bench.references_and_bits()
-    lines.append(f"xdut rfin rfout ibias idac {pins} vdd vss vdd_buf vss_buf vdd_dump vss_in sum bufin ramvsum_ports")
+    lines.append(bench.dut(("sum", "bufin"), "ramvsum_ports"))
     lines.append(".end")
     return "\n".join(lines)
 

@@ -105,10 +105,11 @@ class Session:
             raise SimulationError("netlist did not load: " + "; ".join(bad or self.lines[start:][-3:]))
 
     def use(self, title):
-        """Make the loaded circuit with this title line the current one; ngspice numbers them newest first."""
+        """Make the loaded circuit with this title line the current one; ngspice numbers them newest first and keeps
+        titles in lower case."""
         for line in self.command("setcirc")[1:]:
             fields = line.split("\t")
-            if fields[-1].strip() == title.strip():
+            if fields[-1].strip().lower() == title.strip().lower():
                 self.command(f"setcirc {fields[-2].strip()}")
                 return
         raise SimulationError(f"no loaded circuit has the title '{title}'")

@@ -124,6 +124,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 ```
 make states CORNER=ss TEMP=-40         # the 16 states at one corner: table search, refinement, confirmation
 make table CORNER=ss TEMP=-40          # the table searched on the behavioural model, confirmed, into build/table/
+make sparams CORNER=ff                 # S-parameters of the 16 states, 1 to 4 GHz, into build/sparams/
 make core                              # draw the core, extract it, then signoff run signoff/core.toml
 make blocks CORNER=ss_hot              # block design benches on the schematic leaves, at one corner
 make crossings                         # block benches, states and stability at the crossings, into doc/crossings.md
@@ -182,6 +183,22 @@ state 0), then searches the table on the model and confirms those 16 pairs on th
 on the nominal devices of each corner; a mismatch sample's table is searched on its own transistors, and such a run
 prints no model figures. Coupling between the core side and the buffer other than at `sum` (their shared bias net)
 is left out of the model.
+
+## S-parameters
+
+`make sparams CORNER=ff` (a process or a locked corner's name, as for `make states`) runs the `sparams` bench of
+`benches/whole/sparams.toml`, which is the IP's configuration with that one bench added and is kept out of CI. The
+bench searches the table at that corner on the whole circuit (as `states` does), then runs ngspice's `.sp` analysis
+of the whole circuit between two 50 ohm port sources (`portnum`, with the input coil and the package leads) for each
+of the 16 states from 1 to 4 GHz in 50 MHz steps, and writes one Touchstone file a state (`wrs2p`). The files are
+copied to `build/sparams/CORNER/state00.s2p` ... `state15.s2p`, read back with scikit-rf (`ramvsum/touchstone.py`),
+and the band's figures printed: each state's S21 gain and phase at 2.2, 2.3 and 2.4 GHz, and the worst S11 and S22
+from 2.2 to 2.4 GHz with their state. In Python:
+
+```
+import skrf
+state = skrf.Network("build/sparams/tt/state08.s2p")
+```
 
 ## The transient bench
 
