@@ -85,8 +85,10 @@ Severity is high where a binding row would fail, medium where a budget would be 
      - A model built from ideal-supply block benches misses the supply vector that ``states`` sees, 2.3 degrees on
        state 11.
      - high
-     - The model adds the die's vdd-to-vss impedance times the total RF current, word by word.
-     - Row ``model_agreement`` (the model is not built yet and the row is open).
+     - The model takes each pad's voltage from its lead and the die's decoupling, driven by the load, dump and input
+       currents word by word, and sits each pair at its own DC level of ``sum``. ``model_err_deg`` is 0.24 deg at
+       tt and 0.12 to 0.48 deg at the other corners (CI run of 712e11f).
+     - Row ``model_agreement`` (at most 1.5 deg at tt); ``tests/test_model.py``.
    * - 12
      - The buffer's output current returned through the core's vss leads, in series with the input network and CS
        sources, and shrank the span by about 2 degrees.
@@ -170,12 +172,13 @@ that the ranges allow, and one reviewer who had no part in the changes worked th
      - high
      - The dump pad has 58 pF of its own decoupling. ``states`` prints ``mid_offset_deg``, state 8 against the
        superposition of its two single-VGA sweeps (finding 28).
-     - ``states`` at every corner; the model row once the model is built.
+     - ``states`` at every corner; row ``model_agreement``, whose model carries the dump pad's lead and decoupling.
    * - 22
      - Once the core is drawn the model's block benches have no cells of their own to run.
      - medium
-     - The model will be built from port runs of the extracted core.
-     - ``model_agreement`` (open).
+     - The model is built from port runs of the configured top netlist (the extracted core, the schematic buffer,
+       DACs and bias) with the buffer's input cut off ``sum``, inside the ``states`` bench.
+     - Row ``model_agreement``; the planted fault ``tests/faults/dac_sp_crossed.patch``.
    * - 23
      - Magic gives a MIM about 5 percent of its value to the substrate: about 190 fF on each network output and 170 fF
        at rfin, 0.7 to 0.9 dB of NF.
@@ -298,8 +301,9 @@ before the runs below and one after, and worked it by hand. Their faults, kept a
      - medium
      - The whole-circuit rows run on ``build/folded/core.spice``, written by ``ramvsum/fold.py`` from the extracted
        netlist with each device's fingers folded into one instance (nf, total W and diffusion), every capacitor kept.
-       ``states`` at tt took 14 s folded against 92 s unfolded; the folded netlist gave 0.2 dB more NF and 0.2 dB
-       less gain at tt.
+       ``states`` at tt took 14 s folded against 92 s unfolded, and ``tran`` at tt 150 s against 970 s (the unfolded
+       ``tran`` shared the machine with a CI run for its last three minutes); both runs before the behavioural model
+       was added to ``states``. The folded netlist gave 0.2 dB more NF and 0.2 dB less gain at tt.
      - CI wall time; ``tests/test_fold.py``.
    * - 38
      - The follower's damping at ``sum`` was set against the schematic's capacitance there.

@@ -67,6 +67,8 @@ the table above; the table is searched again at each corner and each mismatch sa
 
 At tt alone: input P1dB at state 8 -2.30 / -2.51 dBm (limit -8 dBm); supply power 44.7 / 45.3 mW at word pair (0, 0),
 the largest of (0, 0), (16, 16) and (31, 31) (limit 50 mW); the main function at typical 0.77 / 0.76 deg (limit 3 deg).
+The behavioural model agrees with the extracted core to 0.24 deg at tt (limit 1.5 deg, CI run of 712e11f; the model
+was built after the schematic run).
 NF keeps its 1 dB design margin at every corner on
 the extracted core (worst 14.75 dB at ss_hot). The two stability rows were added with the drawn core, so the schematic
 run has no figure for them. signoff labels every row "met on the schematic" because the buffer, DACs and bias have no
@@ -184,6 +186,21 @@ on the nominal devices of each corner; a mismatch sample's table is searched on 
 prints no model figures. Coupling between the core side and the buffer other than at `sum` (their shared bias net)
 is left out of the model.
 
+In the CI run of 712e11f (nominal devices, extracted core):
+
+| corner | model_err_deg | whole-circuit search, RMS phase / amplitude | model table confirmed on the circuit |
+|---|---|---|---|
+| tt | 0.24 | 0.76 deg / 0.149 dB | 0.56 deg / 0.107 dB |
+| ss_cold | 0.25 | 0.85 deg / 0.149 dB | 0.84 deg / 0.154 dB |
+| ss_hot | 0.48 | 0.81 deg / 0.108 dB | 0.75 deg / 0.314 dB |
+| ff_cold | 0.12 | 0.86 deg / 0.133 dB | 0.51 deg / 0.098 dB |
+| ss_hot_lowrc | 0.21 | 0.57 deg / 0.089 dB | 0.53 deg / 0.081 dB |
+
+The model's table, searched over every pair, is as good as the whole-circuit search or better in phase at each
+corner, because the whole-circuit search starts from the superposition of S21 itself and refines only one word
+either side. Its amplitude error is larger at ss_hot (0.31 dB, within the 0.5 dB row but not the 0.2 dB stretch).
+The table that `tran` sends and the rows judge is still the whole-circuit search's.
+
 ## S-parameters
 
 `make sparams CORNER=ff` (a process or a locked corner's name, as for `make states`) runs the `sparams` bench of
@@ -219,9 +236,10 @@ passes only if a row that passes on the design fails on the copy.
 | `tests/faults/q_dac_on_i_bits.patch` | the Q DAC on the I word's bits in `spice/ramvsum.spice` | row `phase_rms` (31.4 deg at tt on a patched copy of b67d1c1) |
 | `tests/faults/dump_on_vdd_buf.patch` | the core's dump port on the buffer's supply pad | row `word0_isolation` (17.2 dB at tt on a patched copy of b67d1c1) |
 | `tests/faults/network_return_on_vss.patch` | the core's network ground port on vss instead of vss_in | row `iq_span` (87.2 deg at tt on a patched copy of b67d1c1) |
-
+| `tests/faults/dac_sp_crossed.patch` | the two DACs' positive steering outputs crossed in `spice/ramvsum.spice`, so each VGA depends on both words | row `model_agreement` (15.0 deg at tt on a patched copy of 712e11f; phase, amplitude, gain, span and isolation rows fail there too) |
 | `tests/faults/outi_dead_end.patch` (in `signoff/core.toml`) | a dead-end route left on outi in `layout/core.tcl`; DRC and LVS still pass | the core's matching check, `ramvsum/matching.py` (outi 10.8 fF over outq) |
-The faults patch the top netlist, which stays schematic when the core is drawn. The core's dump port on vdd, the
+
+The circuit faults patch the top netlist, which stays schematic when the core is drawn. The core's dump port on vdd, the
 slip nearest to the first supply fault, leaves word-0 isolation at 35.5 dB at tt and 32.1 dB at ss_hot_lowrc on a
 patched copy of b67d1c1: the dump decoupling then joins the load's, so it is caught at one corner only and is not
 planted.
