@@ -15,7 +15,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists rtl test check states table sparams crossings blocks core layout clean
+.PHONY: all setup netlists rtl logic test check states table sparams crossings blocks core layout clean
 
 all: netlists rtl
 
@@ -67,6 +67,10 @@ rtl: build/rtl/phase_table.vvp
 build/rtl/phase_table.vvp: rtl/phase_table.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# the phase table's self-checking bench and reset test in Icarus, judged by their rows
+logic: setup
+	signoff sim signoff/ramvsum.toml logic
 
 test: setup
 	$(PY) -m pytest -q tests
