@@ -15,7 +15,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists rtl logic test check states table sparams crossings blocks core layout clean
+.PHONY: all setup netlists rtl logic test check states table sparams datasheet crossings blocks core layout clean
 
 all: netlists rtl
 
@@ -96,6 +96,10 @@ table: setup netlists build/folded/core.spice
 # build/sparams/CORNER/ and read back with scikit-rf
 sparams: setup netlists build/folded/core.spice
 	$(PY) -m ramvsum.at_corner sparams "$(CORNER)" "$(TEMP)" "$(VDD)"
+
+# doc/datasheet.md and its plots, from sign-off runs that it starts into build/datasheet/ (tens of minutes)
+datasheet: setup netlists rtl build/folded/core.spice
+	$(PY) -m ramvsum.datasheet
 
 clean:
 	rm -rf build

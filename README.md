@@ -226,6 +226,20 @@ state held 60 ns (50 ns to settle, then a 23-cycle window). It prints each state
 gain, and exits non-zero, printing no figure, unless every entry reads back as written, every window is whole with a
 finite phase, and each state's gain is within 3 dB of its .ac gain.
 
+## The logic bench
+
+`benches/logic/phase_table_tb.sv` is a self-checking Icarus bench of `rtl/phase_table.sv` around a model of the
+table written from its frame description: it keeps the frame as a list of bits and decides on read, write and miso
+from the count of rising edges. It runs directed frames (writes and reads of every entry, frames of 15, 16, 17, 32
+and 48 clocks, cs_n raised at every point of a frame, rst_n asserted in a write and in a read's data bits, the code
+changing on the commit edge) and 2,000 random frames from a fixed seed, and compares miso, wi and wq with the model
+just before and after every sclk edge and after every change of cs_n, rst_n and code. `benches/logic/reset_tb.sv`
+checks every output bit alone for X or Z, for all 16 codes, at power-up and after a reset in the middle of a read.
+`ramvsum/logic.py` runs both as the `logic` bench (`make logic`), which prints `failures` and `reset_unknown_bits`
+and fails on a compile error, a missing figure or too little activity. On 712e11f the design gives 0 and 0 over
+168,053 comparisons; a module that leaves the table at zero gives 197,359 failures and one with unreset outputs 640
+unknown bits (`tests/test_logic.py`).
+
 ## Planted faults
 
 Each `[[fault]]` in `signoff/ramvsum.toml` is a patch that `signoff run` applies to a copy of the project; the check
@@ -237,6 +251,7 @@ passes only if a row that passes on the design fails on the copy.
 | `tests/faults/dump_on_vdd_buf.patch` | the core's dump port on the buffer's supply pad | row `word0_isolation` (17.2 dB at tt on a patched copy of b67d1c1) |
 | `tests/faults/network_return_on_vss.patch` | the core's network ground port on vss instead of vss_in | row `iq_span` (87.2 deg at tt on a patched copy of b67d1c1) |
 | `tests/faults/dac_sp_crossed.patch` | the two DACs' positive steering outputs crossed in `spice/ramvsum.spice`, so each VGA depends on both words | row `model_agreement` (15.0 deg at tt on a patched copy of 712e11f; phase, amplitude, gain, span and isolation rows fail there too) |
+| `tests/faults/miso_on_rising_edge.patch` | the read register of `rtl/phase_table.sv` on the rising sclk edge, so a mode-0 host reads each entry one bit late | row `logic_bench` (6,282 failures on a patched copy of 712e11f) |
 | `tests/faults/outi_dead_end.patch` (in `signoff/core.toml`) | a dead-end route left on outi in `layout/core.tcl`; DRC and LVS still pass | the core's matching check, `ramvsum/matching.py` (outi 10.8 fF over outq) |
 
 The circuit faults patch the top netlist, which stays schematic when the core is drawn. The core's dump port on vdd, the

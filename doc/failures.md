@@ -143,6 +143,13 @@ failed. Fix: print step 4.35 ps and maximum step 5 ps.
 
 **`noisy=0` before the value.** ngspice rejects `R a b noisy=0 50` with "unknown parameter (50)": the value comes first.
 
+**Logic bench saw miso unknown after reset.** A first version of the phase table's bench set its inputs with
+declaration initialisers, and miso stayed X after the power-up reset (58 failures). In Icarus an initialiser makes no
+event, and the table clears its counter, shift register and read register on a falling edge of rst_n and not cs_n,
+which was low from time 0 without ever falling, so the reset pulse cleared only the table. In silicon the clear is a
+level and holds. Fix: the bench drives every input from 1 ps in its initial block. The RTL stays as it is, because
+naming both rst_n and cs_n in the sensitivity list does not elaborate in Yosys's read_slang.
+
 ## Drawing the core
 
 **Resistors came back as res_generic_po.** The first whole-core GDS failed LVS with six res_generic_po in the layout
