@@ -15,7 +15,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists rtl test check states table sparams crossings blocks core layout clean
+.PHONY: all setup netlists rtl test check states table sparams crossings blocks core layout flow clean
 
 all: netlists rtl
 
@@ -92,6 +92,10 @@ table: setup netlists build/folded/core.spice
 # build/sparams/CORNER/ and read back with scikit-rf
 sparams: setup netlists build/folded/core.spice
 	$(PY) -m ramvsum.at_corner sparams "$(CORNER)" "$(TEMP)" "$(VDD)"
+
+# the phase table through the stock OpenROAD flow on sky130hd, in build/flow, with its slack and violations
+flow: setup
+	$(PY) -m ramvsum.flow
 
 clean:
 	rm -rf build
