@@ -15,7 +15,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists rtl logic test check states table sparams datasheet crossings blocks core layout clean
+.PHONY: all setup netlists rtl logic flow test check states table sparams datasheet crossings blocks core layout clean
 
 all: netlists rtl
 
@@ -100,6 +100,10 @@ sparams: setup netlists build/folded/core.spice
 # doc/datasheet.md and its plots, from sign-off runs that it starts into build/datasheet/ (tens of minutes)
 datasheet: setup netlists rtl build/folded/core.spice
 	$(PY) -m ramvsum.datasheet
+
+# the phase table through the stock OpenROAD flow on sky130hd, in build/flow, with its slack and violations
+flow: setup
+	$(PY) -m ramvsum.flow
 
 clean:
 	rm -rf build
