@@ -118,7 +118,8 @@ What is not met or not built stands in `signoff/pending`, which CI prints. The d
 
 ## Using it
 
-Required tools: ngspice 45 (with libngspice), xschem, Magic, Icarus Verilog, Python 3.11 or later, the sky130A PDK
+Required tools: ngspice 45 (with libngspice), xschem, Magic, Icarus Verilog, OpenROAD with its flow in `$FLOW_HOME`,
+Yosys, KLayout, Python 3.11 or later, the sky130A PDK
 under `$PDK_ROOT`, and `signoff`, the project's sign-off command (which runs Magic, netgen and KLayout for the layout
 checks). Only a `signoff run` whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -130,6 +131,9 @@ make sparams CORNER=ff                 # S-parameters of the 16 states, 1 to 4 G
 make core                              # draw the core, extract it, then signoff run signoff/core.toml
 make blocks CORNER=ss_hot              # block design benches on the schematic leaves, at one corner
 make crossings                         # block benches, states and stability at the crossings, into doc/crossings.md
+make logic                             # the phase table's self-checking bench and reset test in Icarus
+make flow                              # the phase table through the stock OpenROAD flow, with its slack
+make datasheet                         # doc/datasheet.md and its plots from fresh sign-off runs
 make check                             # tests, the core's matching check, then signoff run on every configuration
 ```
 
@@ -239,6 +243,18 @@ checks every output bit alone for X or Z, for all 16 codes, at power-up and afte
 and fails on a compile error, a missing figure or too little activity. On 712e11f the design gives 0 and 0 over
 168,053 comparisons; a module that leaves the table at zero gives 197,359 failures and one with unreset outputs 640
 unknown bits (`tests/test_logic.py`).
+
+## The logic flow
+
+`make flow` takes `rtl/phase_table.sv` through the stock OpenROAD flow on sky130hd (`flow/config.mk`,
+`flow/phase_table.sdc`), stage by stage in `build/flow/`, and times the routed design in OpenSTA one corner at a
+time (`flow/sta.tcl`: the slow ss 100 C 1.60 V and fast ff -40 C 1.95 V Liberty, a 5% derate early and late,
+propagated clocks, parasitics from the kit's RCX rules). The flow repairs at both corners. `ramvsum/flow.py` prints
+`setup_slack_ns`, `hold_slack_ns` (the worse corner each) and `violations` (router DRC, antennas and KLayout DRC), and
+prints no figure when a stage, a report or a line of one is missing. sclk is 50 MHz. The host launches mosi and cs_n
+on the falling edge (4 ns at most) and samples miso on the rising one (4 ns of output delay); code arrives 6 ns after
+the edge and the DAC words get 12 ns, well within the DAC's own settling. In the run on 306a63e (142 s) setup slack is
+1.32 ns (slow, code to wq), hold slack 0.18 ns (fast, the falling-edge read shift) and there are no violations.
 
 ## Planted faults
 

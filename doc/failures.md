@@ -150,6 +150,16 @@ which was low from time 0 without ever falling, so the reset pulse cleared only 
 level and holds. Fix: the bench drives every input from 1 ps in its initial block. The RTL stays as it is, because
 naming both rst_n and cs_n in the sensitivity list does not elaborate in Yosys's read_slang.
 
+**Flow timing saw no parasitics.** The first OpenSTA run on the routed phase table reported 646 nets without
+parasitics, because OpenROAD's extraction does not annotate the timer in the same session. Fix: the timing script
+writes the SPEF and reads it back, as the flow's final report does. It then counts only pins whose net has loads, since
+the clock tree's load cells and one unused adder output have none.
+
+**Thin setup margin from code to the DAC words.** A first budget of 6 ns in and 10 ns out left 4 ns for code to wi and
+wq, and setup slack at the slow corner was 0.21 ns, because each code bit fans out to about 100 mux selects ahead of
+the 16 to 1 mux. Fix: the words get 12 ns (an 8 ns output delay), since the DAC settles in about 58 ns; slack is now
+1.32 ns.
+
 ## Drawing the core
 
 **Resistors came back as res_generic_po.** The first whole-core GDS failed LVS with six res_generic_po in the layout
@@ -182,3 +192,34 @@ capacitance-only extraction does not see.
 of -0.10 ohm at sum near 6.4 GHz at tt (-0.01 ohm after the tail fix), where the schematic had kept 3.8 ohm: the core
 adds capacitance at sum. Fix: the damper's capacitor from 0.25 to 0.35 pF, which keeps at least 1.9 ohm at the five
 corners for 0.2 dB of NF at ss_hot. A 32 ohm damper resistor instead left -0.41 ohm at tt.
+
+## Block targets left open
+
+These budgets of the plan are missed after the attempts below; each stands in `signoff/pending` with its best figure,
+and every specification row that depends on it holds on the extracted core.
+
+**I-Q angle at the gates moves 2.07 degrees (target 0.3).** The feedback from `sum` through the steering device's
+output conductance and the CS device's Cgd into each gate changes with the word. Attempts: (1) steering pair L of
+0.25 um and the larger coupling capacitor, 0.41 degree at tt (entry above); (2) a longer steering pair, which lowers
+word-0 isolation, because the leak at word 0 is the off device's capacitance; (3) the NF work (attempt 5 of the NF
+entry) took the pair back to L = 0.15 um and the CS device to 250 um, which raised the move to 2.07 degrees at tt. The
+table is searched at each corner and sample on the whole circuit, so it absorbs the move: RMS phase error 0.57 to
+0.86 degree at the five corners, and the behavioural model follows it to 0.5 degree.
+
+**Gate level -3.71 dB at tt (budget -2.5 dB).** Attempts: (1) 112 ohm branch resistors, a 4.1 pF coupling capacitor
+and a 5.0 nH coil gave -2.42 dB at tt (entry above); (2) the network at 1.3, 1.5 and 2 times that impedance level for
+NF (NF attempt 1); (3) bars 10 percent longer still (NF attempt 5). Each step up in impedance bought NF and cost gate
+level, and NF was the row at risk (16.34 dB at ss_hot_lowrc before). Gain holds at -1.75 dB at worst against -8 dB.
+
+**Word-0 isolation 37.0 to 38.2 dB (one-end target 40 dB).** dac5 with its VGA alone gives 48 to 74 dB, so what is
+left is the package and the core's coupling from tail to `sum`. Attempts: (1) the dump pad's decoupling from 29 to
+58 pF (entry "I-Q span short"); (2) the tail-to-sum coupling from 17.6 to 2.0 fF a VGA in four layout steps (entry
+"Tail to sum"); (3) a 350 um CS device or a 100 um steering pair, for NF, lost isolation (32.7 and 31.3 dB) and were
+not kept. The project row `word0_isolation` (at least 33 dB) holds at every corner.
+
+**Steering margin 0.010 V at the ff_hot_highrc crossing (target 0.1 V).** At fast devices, 1.71 V, 85 C and high
+passives, `sum` sits lowest at word pair (31, 31) and the steering devices are 0.010 V out of triode (output design
+bench, `doc/crossings.md`). Attempts on the summing load, the only element that sets that level: 50 ohm gave 0.105 V
+but NF 15.30 dB at ss_hot against the 15 dB design target; 53 ohm gave 0.065 V; 60 ohm added nothing to NF over
+57 ohm (NF attempt 5). Every `states` row holds at that crossing on the extracted core (NF 14.01 dB, RMS phase
+0.57 degree).
