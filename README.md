@@ -283,9 +283,12 @@ planted.
 | `spice/` | `core.spice` (network, both VGAs, load, dump decoupling) and `ramvsum.spice` (the IP) |
 | `layout/` | `core.tcl`, the core's Magic script, and `picture.py`, which draws `doc/core.png` from the GDS |
 | `rtl/` | `phase_table.sv` |
+| `flow/` | the phase table's OpenROAD flow configuration, constraints and timing script |
+| `benches/logic/` | the phase table's self-checking bench and reset test |
 | `benches/blocks/` | block design benches on the schematic leaves, the core's S11 deck, the phase table's d_cosim bench |
-| `benches/whole/` | whole-circuit decks on the extracted core |
-| `ramvsum/` | measurement code, table search, the command benches, the finger folding and the core's matching check |
+| `benches/whole/` | whole-circuit decks on the extracted core, and the S-parameter bench's configuration |
+| `ramvsum/` | measurement code, table search, the behavioural model, the command benches, the Touchstone reader, the finger folding, the core's matching check and the datasheet generator |
+| `doc/` | the datasheet (written by `make datasheet`), design failures, the design review, the crossings and the plots |
 | `signoff/` | the core's and the IP's configurations, their locked limits and the pending list |
 | `crossings/` | the configuration that adds the crossings to it, kept out of CI |
 | `tests/` | tests of the measurement code; `tests/cases/` holds the decks they run, `tests/faults/` the planted faults |
