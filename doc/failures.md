@@ -167,7 +167,7 @@ Halving the DAC's 1.8 pF MIMs on sp and sn did not move the figure (58.05 ns at 
 isolation on the whole circuit, so it was not kept; a quarter of the gate resistor gave 24.6 ns in a scratch netlist
 but would cost NF. Fix: the bench steps the code again 400 ns after the carrier starts and reads that pair with the
 same 0.1 degree criterion (`settle_warm_ns`): 13.9 to 21.8 ns at the five corners on the unchanged design
-(`signoff sim benches/blocks/blocks.toml dac5 --corner ...`). The first pair is still printed as `settle_ns`.
+(`signoff sim benches/blocks/blocks.toml dac5 --corner ...` on 5083d5a). The first pair is still printed as `settle_ns`.
 
 ## Drawing the core
 
