@@ -97,7 +97,7 @@ table: setup netlists build/folded/core.spice
 sparams: setup netlists build/folded/core.spice
 	$(PY) -m ramvsum.at_corner sparams "$(CORNER)" "$(TEMP)" "$(VDD)"
 
-# doc/datasheet.md and its plots, from sign-off runs that it starts into build/datasheet/ (tens of minutes)
+# doc/datasheet.md and its plots, from sign-off runs that it starts into build/datasheet/ (about 12 minutes)
 datasheet: setup netlists rtl build/folded/core.spice
 	$(PY) -m ramvsum.datasheet
 

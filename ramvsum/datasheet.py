@@ -42,6 +42,8 @@ STATE_LINE = re.compile(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+
 
 def run_all(out=print):
     OUT.mkdir(parents=True, exist_ok=True)
+    # the runs name the commit they ran on, which the write step reports
+    (OUT / "commit.txt").write_text(commit() + "\n")
     for name, command in RUNS.items():
         out(f"datasheet: {' '.join(command)}")
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -193,7 +195,7 @@ def pending_items(path=ROOT / "signoff" / "pending"):
 
 
 def write(out=print):
-    revision = commit()
+    revision = (OUT / "commit.txt").read_text().strip()
     run_name = f"`make datasheet` on commit {revision}"
     rows = spec_rows()
     extracted = read_values(OUT / "extracted" / "spec" / "values.csv")
@@ -330,7 +332,7 @@ def write(out=print):
         f"S21 and S11 of the 16 states at {SPARAMS_CORNER} from ngspice's `.sp` analysis of the whole circuit",
         f"(`make sparams CORNER={SPARAMS_CORNER}`), the band shaded. Worst in band: S11 {s11.value_db:.1f} dB",
         f"(state {s11.state}), S22 {s22.value_db:.1f} dB (state {s22.state}). The source follower is not matched to",
-        "50 ohm at its output.",
+        "50 ohm at its output. Below the band S21 has a dip near 1.35 GHz in every state.",
         "",
         "## Open items",
         "",

@@ -43,6 +43,11 @@ same reason. With the pads as above the span is 89.9 to 90.4 degrees and the who
 
 ## Results
 
+The datasheet, `doc/datasheet.md`, holds every row at every corner on the extracted core beside the schematic core,
+with the ports, pads, coil, plots of the states and the S-parameters; `make datasheet` writes it from fresh runs
+(about 12 minutes on 8 cores), and it names the commit they ran on. The table below is the earlier comparison of the
+schematic with estimated wire loads against the first extracted core.
+
 Each cell gives the schematic figure, then the figure on the drawn and extracted core. The schematic column is the
 CI run (`.ci/run`, 232 s) on a clean clone of commit 5706660, with estimated wire and plate loads in the core's leaves
 and a 5.0 nH coil. The extracted column is the CI run (276 s) on a clean clone of commit 67acdb7: the core from
