@@ -8,8 +8,8 @@ The blocks are small-signal port runs at 2.3 GHz, at the corner in force:
   the current out of each port: at sum the VGAs' short-circuit current T G(w). With port q at 1 V and the source
   off, column q of Y(w, V_k) is the current out of each port; its sum entry is -(Y_L + Y_out,I + Y_out,Q).
   I_dc(w, V_k) is the DC current out of the core at sum.
-- the buffer into 50 ohm on ideal supplies, its input held at each V_k: its ports (bufin, vdd_buf, vss_buf) give
-  the current out of each port, Yb, and the output voltage h for 1 V on each port.
+- the buffer into 50 ohm on ideal supplies, its input held at each level of a finer grid over the same span: its
+  ports (bufin, vdd_buf, vss_buf) give the current out of each port, Yb, and the output voltage h for 1 V on each.
 - the package: each pad's lead impedance Z_p to the board.
 
 A word pair (wi, wq) takes the two VGAs' responses by superposition at each level,
@@ -53,9 +53,10 @@ class Sweep(NamedTuple):
 
 
 class Buffer(NamedTuple):
-    """The buffer into 50 ohm, its input held at each DC level of the grid."""
-    y: np.ndarray       # (K, 3, 3) current out of port p for 1 V on port q
-    h: np.ndarray       # (K, 3) output voltage for 1 V on port q
+    """The buffer into 50 ohm, its input held at each DC level of a grid of its own."""
+    levels: np.ndarray  # (L,) DC levels of its input, rising
+    y: np.ndarray       # (L, 3, 3) current out of port p for 1 V on port q
+    h: np.ndarray       # (L, 3) output voltage for 1 V on port q
 
 
 class Model(NamedTuple):
@@ -92,8 +93,11 @@ def check(model):
         scale = np.max(np.abs(at_i))
         if not np.allclose(at_i[0], at_q[0], rtol=1e-6, atol=1e-9 * scale):
             raise MeasurementError(f"the two sweeps' {name} disagree at word pair (0, 0)")
-    _check(model.buffer.y, (k, 3, 3), "buffer Y")
-    _check(model.buffer.h, (k, 3), "buffer h")
+    buffer_levels = _check(model.buffer.levels, (len(model.buffer.levels),), "buffer levels", float)
+    if len(buffer_levels) < 2 or np.any(np.diff(buffer_levels) <= 0):
+        raise MeasurementError("the buffer needs at least two rising DC levels")
+    _check(model.buffer.y, (len(buffer_levels), 3, 3), "buffer Y")
+    _check(model.buffer.h, (len(buffer_levels), 3), "buffer h")
     missing = [pad for pad in PADS if pad not in model.leads]
     if missing:
         raise MeasurementError(f"no lead impedance for {', '.join(missing)}")
@@ -141,6 +145,16 @@ def at_level(values, levels, v_dc):
     return low + fraction.reshape(fraction.shape + extra) * (high - low)
 
 
+def buffer_at(buffer, v_dc):
+    """The buffer's Y and h at each pair's DC level, by linear interpolation in its own grid; off the grid fails."""
+    low, high = buffer.levels[0], buffer.levels[-1]
+    if np.any(v_dc < low - 1e-9) or np.any(v_dc > high + 1e-9):
+        raise MeasurementError(f"sum's DC level {v_dc.min():.3f} to {v_dc.max():.3f} V lies off the buffer's grid "
+                               f"{low:.3f} to {high:.3f} V")
+    grid = np.broadcast_to(np.arange(len(buffer.levels)), v_dc.shape + (len(buffer.levels),))
+    return at_level(buffer.y[grid], buffer.levels, v_dc), at_level(buffer.h[grid], buffer.levels, v_dc)
+
+
 def s21_table(model):
     """The model's S21 at 2.3 GHz for every word pair, a 32 x 32 table indexed [wi, wq]."""
     check(model)
@@ -149,9 +163,7 @@ def s21_table(model):
     shape = v_dc.shape
     j = at_level(superpose(i.j, q.j, i.j[0]), model.levels, v_dc)
     y_core = at_level(superpose(i.y, q.y, i.y[0]), model.levels, v_dc)
-    grid = np.broadcast_to(np.arange(len(model.levels)), shape + (len(model.levels),))
-    y_buffer = at_level(model.buffer.y[grid], model.levels, v_dc)
-    h = at_level(model.buffer.h[grid], model.levels, v_dc)
+    y_buffer, h = buffer_at(model.buffer, v_dc)
 
     nodes = len(NODES)
     system = np.zeros(shape + (nodes, nodes), dtype=complex)

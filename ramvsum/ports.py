@@ -16,6 +16,9 @@ TOP = "spice/ramvsum.spice"
 # the DC levels of sum at which the blocks are run: a grid over sum's level at every word pair, with a margin
 LEVELS = 3
 LEVEL_MARGIN_V = 0.05
+# the buffer's own grid over the same span: its current source leaves saturation near the lowest level of sum, so its
+# response bends there more than three levels can follow, and a buffer level costs three runs against a core level's 448
+BUFFER_LEVELS = 13
 
 
 def _logical_lines(text):
@@ -145,7 +148,7 @@ class Ports:
             columns = [self._ac(source(port), reads) for port in model.BUFFER_PORTS]
             y.append(np.stack([column[:3] for column in columns], axis=1))
             h.append(np.array([column[3] for column in columns]))
-        return model.Buffer(np.array(y), np.array(h))
+        return model.Buffer(np.asarray(levels, dtype=float), np.array(y), np.array(h))
 
     def leads(self):
         return {pad: self._ac(f"ip_{pad}", [pad])[0] for pad in model.PADS}
@@ -166,7 +169,7 @@ def build(session, vdd, use, levels):
     use(PORTS_TITLE)
     sweep_i = ports.sweep("I", levels)
     sweep_q = ports.sweep("Q", levels, word_zero=sweep_i)
-    buffer = ports.buffer(levels)
+    buffer = ports.buffer(np.linspace(levels[0], levels[-1], BUFFER_LEVELS))
     use(PACKAGE_TITLE)
     leads = ports.leads()
     return model.Model(np.asarray(levels, dtype=float), sweep_i, sweep_q, buffer, leads), ports.runs

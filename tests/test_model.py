@@ -29,7 +29,7 @@ def quadrature(i_dc_i=None, i_dc_q=None):
     q_current = 1j * np.sin(angle)
     q_current[0] = i_sweep.j[0, 0, 0]
     q_sweep = sweep(q_current, flat if i_dc_q is None else i_dc_q)
-    buffer = model.Buffer(np.zeros((len(LEVELS), 3, 3), dtype=complex),
+    buffer = model.Buffer(LEVELS, np.zeros((len(LEVELS), 3, 3), dtype=complex),
                           np.tile([0.5, 0.0, 0.0], (len(LEVELS), 1)).astype(complex))
     return i_sweep, q_sweep, buffer, {pad: 1.0 for pad in model.PADS}
 

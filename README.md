@@ -182,7 +182,7 @@ buffer's input cut off `sum`:
   with the other at word 0, at three DC levels of `sum` spanning its level on the whole circuit from word pair
   (31, 31) to (0, 0). Each run gives the short-circuit currents at `sum` and the four pads for the input at 1 V, the
   5 x 5 port admittance and the DC current at `sum`;
-- the buffer into 50 ohm at the same three levels (its port admittance and its output for each port);
+- the buffer into 50 ohm at 13 levels over the same span (its port admittance and its output for each port);
 - the package alone, each pad's lead impedance.
 
 A pair takes both VGAs' responses by superposition at each level, sits at the level where the DC current at `sum`

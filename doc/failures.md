@@ -110,6 +110,15 @@ into triode and gave 4.09 mA per VGA instead of about 6. Fix: 8/0.5 um units and
 
 ## Benches and tools
 
+**Model read the buffer between three levels.** The behavioural model first ran the buffer at the same three DC levels
+of `sum` as the VGA sweeps. At the lowest level the buffer's current source is out of saturation, so its response bends
+there more than linear interpolation between three points follows: with a trial buffer whose source sits lower still,
+`model_err_deg` at ss_hot was 1.39 deg against the 1.5 deg row, and 0.25 deg with seven levels. A buffer level costs 3
+port runs against 448 for a level of the sweeps. Fix: the buffer has a grid of its own, 13 levels over the same span.
+On the design, `model_err_deg` went from 0.48 to 0.18 deg at ss_hot and from 0.24 to 0.19 deg at tt (`signoff sim
+signoff/ramvsum.toml states --samples 0`), and the model table's amplitude error on the circuit at ss_hot from 0.31 to
+0.11 dB.
+
 **Stale netlists.** `make netlists` keeps a netlist that is newer than its schematic, so a netlist copied in by hand
 survives a schematic edit. Runs that compare variants must `touch xschem/*.sch` first.
 
