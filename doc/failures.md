@@ -241,3 +241,17 @@ bench, `doc/crossings.md`). Attempts on the summing load, the only element that 
 but NF 15.30 dB at ss_hot against the 15 dB design target; 53 ohm gave 0.065 V; 60 ohm added nothing to NF over
 57 ohm (NF attempt 5). Every `states` row holds at that crossing on the extracted core (NF 14.01 dB, RMS phase
 0.57 degree).
+
+**Buffer current 6.3 to 10.5 mA over the word pairs (budget 8 mA).** The 200/0.15 um current source is copied from a
+diode held near 0.6 V, while its own drain, the follower's source, moves from 0.17 V at word pair (31, 31) at ss_hot
+to 1.19 V at (0, 0) at ff_cold, so the short device's output conductance sets the spread (output and bias design
+benches, `signoff sim benches/blocks/blocks.toml output bias --corner ...`). Attempts: (1) L = 0.45 um at the same
+W/L left saturation at ss_hot (6.85 mA at (31, 31)); (2) a 20/0.5 um unit with 79 copies, and the bias diode and the
+VGA reference copy at the same unit, gave 7.31 to 8.76 mA at the five corners, but its 0.8 pF more at the follower's
+source cost 0.3 dB of gain at tt and 0.4 dB at ss_hot (least gain -2.16 against -1.75 dB), 0.18 dB of NF at ss_hot,
+the least real part at `sum` at ff_cold (1.35 against 2.28 ohm), and, through the VGA bias it moved, 1.4 dB of P1dB at
+ss_cold and the amplitude stretch margin there (0.186 against 0.2 dB); (3) a separate 100 uA reference for the buffer
+from the pmos mirror gave 7.07 mA at ss_cold, because it carries the VGA reference copy's own drain error. Every
+specification row holds with the present source and with attempt 2; the present one is kept for its gain, NF,
+compression and damping margins.
+
