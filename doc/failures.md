@@ -213,8 +213,9 @@ corners for 0.2 dB of NF at ss_hot. A 32 ohm damper resistor instead left -0.41 
 
 ## Block targets left open
 
-These budgets of the plan are missed after the attempts below; each stands in `signoff/pending` with its best figure,
-and every specification row that depends on it holds on the extracted core.
+These budgets of the plan are not met by the design. Each entry gives the attempts and why the design stands as it
+is; each stands in `signoff/pending` with its best figure, and every specification row that depends on it holds on
+the extracted core.
 
 **I-Q angle at the gates moves 2.07 degrees (target 0.3).** The feedback from `sum` through the steering device's
 output conductance and the CS device's Cgd into each gate changes with the word. Attempts: (1) steering pair L of
