@@ -315,3 +315,73 @@ before the runs below and one after, and worked it by hand. Their faults, kept a
 The reviewers found no fault in the DC drops per pad, the steering headroom on the dump pad, the noise of the new
 leads (0.003 dB), the supply power, mismatch, S11 with the input's down-bond (at most 0.036 of reflection) and the
 lead resonances (0.62, 0.87 and 1.36 GHz, outside the band).
+
+Review of the behavioural model and the DAC settling bench
+----------------------------------------------------------
+
+One reviewer who had no part in either change read the specification, the plan, the locked limits, the change to the
+model (its per-pair DC level of ``sum``, built on the nominal devices of each corner) and the change of the dac5
+design bench (the settling target read on a second step with the carrier settled), and worked cases by hand and with
+the model's code on made-up blocks. No case let a binding row fail unseen. The faults:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The second DAC step was judged against the phase 71 to 79 ns after it; a tail of 0.5 degree with the gate's
+       35 ns time constant would settle in 56 ns and read 40 ns.
+     - medium
+     - The second pair starts 200 ns after the carrier and holds each code 240 ns, judged against the end of each
+       hold; the bench prints how far the phase 71 to 79 ns after each step is from that end (0.04 degree at most).
+       ``settle_warm_ns`` is 13.4 to 23.9 ns at the five corners (``signoff sim benches/blocks/blocks.toml dac5``).
+     - dac5 design bench, outside CI.
+   * - 40
+     - Once the target is read with the carrier settled, the drift after the carrier starts is covered by no figure.
+     - medium
+     - The bench still prints the first pair (``settle_ns``, 52 to 64 ns) and ``carrier_drift_deg`` (0.19 to 0.35
+       degree from 15 to 215 ns after the carrier starts), and ``doc/failures.md`` records the start-up. ``tran``
+       reads its first state 70 ns after the carrier starts, where the drift is about 0.02 degree.
+     - dac5 design bench; ``tran`` at every corner.
+   * - 41
+     - The change showed no test of the model code although its figure gates a row.
+     - medium
+     - ``tests/test_model.py`` (in the tree, not in the change the reviewer read): the 6-degree grid from two ideal
+       vectors, a swapped I and Q, the worst state in both orders, the DC balance, a garbled block; and a load and
+       buffer gain that scale the output, which catches a factor or a sign.
+     - ``tests/test_model.py`` in CI.
+   * - 42
+     - The table that ``make table`` writes is the model's, whose amplitude error on the circuit at ss_hot was
+       0.31 dB against 0.11 dB for the rows' table, and the file did not say so.
+     - low
+     - The file's header gives the confirmed RMS phase and amplitude error and says it is on nominal devices;
+       ``states`` prints ``model_table_err_deg``, the model against the circuit on the model's own pairs. The buffer's
+       own level grid (``doc/failures.md``) brought ss_hot's figure to 0.11 dB.
+     - ``make table`` output.
+   * - 43
+     - The check that both sweeps agree at word pair (0, 0) could not fail, because the Q sweep copied that pair from
+       the I sweep.
+     - low
+     - Each sweep runs word pair (0, 0) itself.
+     - ``tests/test_model.py`` (the disagreeing sweep case).
+   * - 44
+     - A mismatch sample loaded the port decks before the states deck, which costs parse time and may shift the
+       sample's draws if the seed is taken once a session.
+     - low
+     - The port decks are loaded only on nominal devices, after the search.
+     - ``states`` in CI at every sample.
+   * - 45
+     - The model's build time was neither printed nor bounded.
+     - low
+     - ``states`` prints the model's port analyses and their time (1,197 in 58 s at tt).
+     - ``states`` output in CI; CI wall time printed by ``.ci/run``.
+
+The reviewer found no fault in the superposition, the sign of each port current, the node equation, the level grid and
+its interpolation, the nominal-only model (every row is judged on the whole-circuit search for each sample), the
+model's description and the dac5 bench's windows.
+

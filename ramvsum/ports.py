@@ -122,16 +122,11 @@ class Ports:
         y = np.stack([self._ac(source(port), currents) for port in model.CORE_PORTS], axis=1)
         return j, y, i_dc
 
-    def sweep(self, vga, levels, word_zero=None):
-        """One VGA over its 32 words, the other at word 0, at every DC level of sum; word 0 taken from
-        `word_zero` (the other sweep's) where given."""
+    def sweep(self, vga, levels):
+        """One VGA over its 32 words, the other at word 0, at every DC level of sum. Each sweep runs word pair (0, 0)
+        itself, so that the model's check that both agree there can fail."""
         j, y, i_dc = [], [], []
         for word in range(search.WORDS):
-            if word == 0 and word_zero is not None:
-                j.append(word_zero.j[0])
-                y.append(word_zero.y[0])
-                i_dc.append(word_zero.i_dc[0])
-                continue
             for name, volts in bench.word_sources((word, 0) if vga == "I" else (0, word), self.vdd):
                 self.session.alter(name, volts)
             runs = [self.core(level) for level in levels]
@@ -168,7 +163,7 @@ def build(session, vdd, use, levels):
     ports = Ports(session, vdd)
     use(PORTS_TITLE)
     sweep_i = ports.sweep("I", levels)
-    sweep_q = ports.sweep("Q", levels, word_zero=sweep_i)
+    sweep_q = ports.sweep("Q", levels)
     buffer = ports.buffer(np.linspace(levels[0], levels[-1], BUFFER_LEVELS))
     use(PACKAGE_TITLE)
     leads = ports.leads()

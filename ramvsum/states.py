@@ -1,5 +1,6 @@
 """The `states` bench: table search, refinement and confirmation in one ngspice session."""
 import sys
+import time
 
 import numpy as np
 
@@ -176,6 +177,10 @@ def model_table(whole, built, confirmed_s21, final, label, folder, out=print):
     for state, (wi, wq) in enumerate(pairs):
         out(f"  {state:4d}  {wi:3d} {wq:3d}  {columns[0][0][state]:8.2f}  {columns[0][1][state]:13.2f}  "
             f"{columns[1][0][state]:10.2f}  {columns[1][1][state]:15.2f}")
+    own = model.agreement(on_model, on_circuit)
+    out(f"model against the circuit on the model's own pairs: worst state {own.state} "
+        f"({own.errors[own.state]:+.3f} deg) at {label}")
+    out(f"model_table_err_deg = {own.value:.4f}")
     for name, (_, _, phase, amp, gain) in zip(("model", "circuit"), columns):
         out(f"model table on the {name}: worst phase error state {phase.state} ({phase.worst:+.2f} deg), worst "
             f"amplitude error state {amp.state} ({amp.worst:+.2f} dB), least gain state {gain.state} at {label}")
@@ -187,14 +192,15 @@ def model_table(whole, built, confirmed_s21, final, label, folder, out=print):
     out(f"whole-circuit search at {label}: RMS phase {measure.phase_rms_deg(confirmed_phases).value:.3f} deg, "
         f"RMS amplitude {measure.amp_rms_db(confirmed_gains).value:.3f} dB; model table on the circuit: "
         f"{columns[1][2].value:.3f} deg, {columns[1][3].value:.3f} dB")
-    write_table(folder, pairs, label)
+    write_table(folder, pairs, label, columns[1][2].value, columns[1][3].value)
     return agreement
 
 
-def write_table(folder, pairs, label):
+def write_table(folder, pairs, label, phase_rms, amp_rms):
     """The model's table as the serial port loads it: one write frame a state, and the bits that mosi sends."""
     header = [f"# ramvsum phase table at {label}, searched on the behavioural model and confirmed on the whole",
-              "# circuit; written by ramvsum.states (make table)"]
+              f"# circuit with nominal devices (no mismatch): RMS phase error {phase_rms:.3f} deg, RMS amplitude",
+              f"# error {amp_rms:.3f} dB; written by ramvsum.states (make table)"]
     rows = header + ["# address  wi  wq  frame"]
     bits = header + ["# one write frame a line, the 16 mosi bits in the order sent (first bit first)"]
     for address, (wi, wq) in enumerate(pairs):
@@ -214,8 +220,6 @@ def main():
     try:
         vdd = signoff["vdd"]
         session = Session(log_path=signoff["folder"] / "ngspice.log")
-        session.load(ports.deck(signoff["header"], signoff["netlist"], vdd))
-        session.load(ports.package_deck(vdd))
         session.load(deck(signoff["header"], signoff["netlist"], vdd))
         whole = Whole(session, vdd)
         figures, record, final = search_and_confirm(whole)
@@ -224,11 +228,15 @@ def main():
             print(f"the behavioural model is built on the nominal devices of each corner, not on mismatch sample "
                   f"{signoff['seed']}; this sample's table is searched on its own transistors above")
         else:
+            # the port decks come after the search, so a sample's draws are those of the states deck alone
+            started = time.monotonic()
             levels = ports.grid(whole.dc_sum((0, 0)), whole.dc_sum((search.WORDS - 1, search.WORDS - 1)))
+            session.load(ports.deck(signoff["header"], signoff["netlist"], vdd))
+            session.load(ports.package_deck(vdd))
             built, port_runs = ports.build(session, vdd, session.use, levels)
             session.use(TITLE)
-            print(f"{port_runs} port analyses for the behavioural model, sum held at "
-                  + ", ".join(f"{level:.3f}" for level in levels) + " V")
+            print(f"{port_runs} port analyses for the behavioural model in {time.monotonic() - started:.0f} s, "
+                  "sum held at " + ", ".join(f"{level:.3f}" for level in levels) + " V")
             model_table(whole, built, figures["s21"], final, label, signoff["folder"])
     except MeasurementError as error:
         print(f"states failed at {label}: {error}", file=sys.stderr)

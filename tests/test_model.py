@@ -51,6 +51,18 @@ def test_two_ideal_vectors_in_quadrature_give_the_six_degree_grid():
     assert pairs == [(15 - k, k) for k in range(search.STATES)]
 
 
+def test_load_and_buffer_scale_the_output():
+    # 4 S at sum and a buffer gain of 0.25: S21 = 2 * 0.25 * J / 4, with J's own sign
+    i_sweep, q_sweep, buffer, leads = quadrature()
+    i_sweep = i_sweep._replace(y=i_sweep.y * 4)
+    q_sweep = q_sweep._replace(y=q_sweep.y * 4)
+    buffer = buffer._replace(h=buffer.h * 0.5)
+    table = model.s21_table(model.Model(LEVELS, i_sweep, q_sweep, buffer, leads))
+    assert table[15, 0] == pytest.approx(0.125)
+    assert table[0, 15] == pytest.approx(0.125j)
+    assert table[10, 0] == pytest.approx(np.cos(np.radians(30.0)) / 8)
+
+
 def test_swapped_i_and_q_is_caught():
     i_sweep, q_sweep, buffer, leads = quadrature()
     # the Q VGA's sweep in the I slot: the pair (15 - k, k) then reads Q at 15 - k and I at k

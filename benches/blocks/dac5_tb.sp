@@ -17,11 +17,11 @@ Vb3 b3d 0 0
 Vb2 b2d 0 0
 Vb1 b1d 0 0
 Vb0 b0d 0 0
-Vp4 b4s b4d pulse(0 {vdd} 20n 0.2n 0.2n 80n 400n)
-Vp3 b3s b3d pulse(0 {vdd} 20n 0.2n 0.2n 80n 400n)
-Vp2 b2s b2d pulse(0 {vdd} 20n 0.2n 0.2n 80n 400n)
-Vp1 b1s b1d pulse(0 {vdd} 20n 0.2n 0.2n 80n 400n)
-Vp0 b0s b0d pulse(0 {vdd} 20n 0.2n 0.2n 80n 400n)
+Vp4 b4s b4d pwl(0 0 20n 0 20.2n {vdd} 100n {vdd} 100.2n 0 220n 0 220.2n {vdd} 460n {vdd} 460.2n 0)
+Vp3 b3s b3d pwl(0 0 20n 0 20.2n {vdd} 100n {vdd} 100.2n 0 220n 0 220.2n {vdd} 460n {vdd} 460.2n 0)
+Vp2 b2s b2d pwl(0 0 20n 0 20.2n {vdd} 100n {vdd} 100.2n 0 220n 0 220.2n {vdd} 460n {vdd} 460.2n 0)
+Vp1 b1s b1d pwl(0 0 20n 0 20.2n {vdd} 100n {vdd} 100.2n 0 220n 0 220.2n {vdd} 460n {vdd} 460.2n 0)
+Vp0 b0s b0d pwl(0 0 20n 0 20.2n {vdd} 100n {vdd} 100.2n 0 220n 0 220.2n {vdd} 460n {vdd} 460.2n 0)
 Rb4 b4s b4 1k
 Rb3 b3s b3 1k
 Rb2 b2s b2 1k
@@ -161,9 +161,10 @@ while w < words
 end
 
 * full-scale I step 0 to 31 at 20 ns and back at 100 ns, Q held at word 31, then the same pair again at
-* 420 and 500 ns. The carrier starts at 0 and leaves a DC offset on the VGA gates that decays with their
+* 220 and 460 ns. The carrier starts at 0 and leaves a DC offset on the VGA gates that decays with their
 * bias resistor and coupling capacitor (about 35 ns), so the first pair is read with that tail in it and
-* the second pair shows the DAC step alone.
+* the second pair shows the DAC step alone. The second pair holds each code 240 ns, about seven of those
+* time constants, and is judged against the phase at the end of each hold.
 alter vb4 dc = 0
 alter vb3 dc = 0
 alter vb2 dc = 0
@@ -173,7 +174,7 @@ alter vq dc = $&supply
 * Trapezoidal steps equal to the output step fail with "timestep too small", and gear is five times
 * slower, so the step is held under 5 ps and the output grid set to 100 points a carrier cycle.
 save rfout
-tran 4.3478p 580n 0 5p
+tran 4.3478p 710n 0 5p
 
 * single-bin DFT of rfout over a sliding window of 4 carrier cycles: the running integrals are taken
 * on the simulator's own time points, then put on the uniform grid where the window is 400 points
@@ -221,19 +222,24 @@ echo "settle_up_ns = $&settle_up_ns"
 echo "settle_down_ns = $&settle_down_ns"
 echo "settle_ns = $&settle_ns"
 
-* second pair, with the carrier on for 400 ns
-let before_warm = (t_end gt 410n) * (t_end lt 418n)
-let high_warm = (t_end gt 491n) * (t_end lt 499n)
-let low_warm = (t_end gt 568n) * (t_end lt 576n)
+* second pair, with the carrier on for 200 ns
+let before_warm = (t_end gt 210n) * (t_end lt 218n)
+let high_warm = (t_end gt 451n) * (t_end lt 459n)
+let low_warm = (t_end gt 698n) * (t_end lt 706n)
 let phase_before_warm = mean(before_warm * out_deg) / mean(before_warm)
 let phase_high_warm = mean(high_warm * out_deg) / mean(high_warm)
 let phase_low_warm = mean(low_warm * out_deg) / mean(low_warm)
-let after_up_warm = (t_end gt 420n) * (t_end lt 499n)
-let after_down_warm = (t_end gt 500n) * (t_end lt 576n)
+let after_up_warm = (t_end gt 220n) * (t_end lt 459n)
+let after_down_warm = (t_end gt 460n) * (t_end lt 706n)
 let outside_up_warm = after_up_warm * (abs(out_deg - phase_high_warm) gt 0.1)
 let outside_down_warm = after_down_warm * (abs(out_deg - phase_low_warm) gt 0.1)
-let settle_up_warm_ns = 1e9 * (vecmax(outside_up_warm * t_end) - 420n)
-let settle_down_warm_ns = 1e9 * (vecmax(outside_down_warm * t_end) - 500n)
+let settle_up_warm_ns = 1e9 * (vecmax(outside_up_warm * t_end) - 220n)
+let settle_down_warm_ns = 1e9 * (vecmax(outside_down_warm * t_end) - 460n)
+* how far the phase 71 to 79 ns after each step still is from the end of its hold
+let early_up = (t_end gt 291n) * (t_end lt 299n)
+let early_down = (t_end gt 531n) * (t_end lt 539n)
+let late_drift_up_deg = mean(early_up * out_deg) / mean(early_up) - phase_high_warm
+let late_drift_down_deg = mean(early_down * out_deg) / mean(early_down) - phase_low_warm
 let settle_warm_ns = settle_up_warm_ns
 if settle_down_warm_ns > settle_up_warm_ns
   let settle_warm_ns = settle_down_warm_ns
@@ -247,6 +253,8 @@ echo "carrier_drift_deg = $&carrier_drift_deg"
 echo "settle_up_warm_ns = $&settle_up_warm_ns"
 echo "settle_down_warm_ns = $&settle_down_warm_ns"
 echo "settle_warm_ns = $&settle_warm_ns"
+echo "late_drift_up_deg = $&late_drift_up_deg"
+echo "late_drift_down_deg = $&late_drift_down_deg"
 quit 0
 .endc
 .end

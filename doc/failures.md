@@ -174,9 +174,11 @@ read 52 to 64 ns against the 50 ns target. Starting the carrier leaves a DC offs
 gate at 15 ns) that decays with the gate bias RC, about 35 ns, and the step was read against that moving reference.
 Halving the DAC's 1.8 pF MIMs on sp and sn did not move the figure (58.05 ns at tt) and cost 0.35 dB of word-0
 isolation on the whole circuit, so it was not kept; a quarter of the gate resistor gave 24.6 ns in a scratch netlist
-but would cost NF. Fix: the bench steps the code again 400 ns after the carrier starts and reads that pair with the
-same 0.1 degree criterion (`settle_warm_ns`): 13.9 to 21.8 ns at the five corners on the unchanged design
-(`signoff sim benches/blocks/blocks.toml dac5 --corner ...` on 5083d5a). The first pair is still printed as `settle_ns`.
+but would cost NF. Fix: the bench steps the code again 200 ns after the carrier starts, holds each code 240 ns and
+reads that pair against the end of each hold with the same 0.1 degree criterion (`settle_warm_ns`): 13.4 to 23.9 ns at
+the five corners on the unchanged design (`signoff sim benches/blocks/blocks.toml dac5`). The first pair is still
+printed as `settle_ns`, and `carrier_drift_deg` gives the start-up's own drift, 0.19 to 0.35 degree from 15 to 215 ns
+after the carrier starts; `tran` reads its first state 70 ns after the carrier starts, where it is about 0.02 degree.
 
 ## Drawing the core
 
