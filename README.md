@@ -189,7 +189,7 @@ A pair takes both VGAs' responses by superposition at each level, sits at the le
 balances, and the node equation of `sum` and the six pads through the leads gives S21 (the module's docstring has the
 equations). Sum's DC level moves by about half a volt over the word pairs, and the steering devices' output moves with
 it: built at each VGA's own level, the model missed the confirmed states by 2.5 deg at tt; at the pair's own level it
-agrees to about 0.25 deg. `states` prints the model against the 16 confirmed states (`model_err_deg`, phase relative to
+agrees to about 0.2 deg. `states` prints the model against the 16 confirmed states (`model_err_deg`, phase relative to
 state 0), then searches the table on the model and confirms those 16 pairs on the whole circuit. The model is built
 on the nominal devices of each corner; a mismatch sample's table is searched on its own transistors, and such a run
 prints no model figures. Coupling between the core side and the buffer other than at `sum` (their shared bias net)
