@@ -226,6 +226,19 @@ import skrf
 state = skrf.Network("build/sparams/tt/state08.s2p")
 ```
 
+From `make sparams CORNER=...` at each locked corner on f4c9ee4 (the table searched at that corner):
+
+| corner | S21 at 2.3 GHz, 16 states | S21 from 2.2 to 2.4 GHz | state 15 against state 0 at 2.3 GHz | worst S11 in band | worst S22 in band |
+|---|---|---|---|---|---|
+| tt | -0.11 to +0.39 dB | -0.38 to +0.89 dB | 90.6 deg | -20.8 dB | -3.1 dB |
+| ss_cold | -0.55 to +0.03 dB | -0.85 to +0.46 dB | 90.8 deg | -21.8 dB | -2.9 dB |
+| ss_hot | -1.75 to -1.34 dB | -2.18 to -0.95 dB | 90.7 deg | -19.6 dB | -3.8 dB |
+| ff_cold | +0.92 to +1.47 dB | +0.63 to +1.72 dB | 88.5 deg | -22.8 dB | -2.4 dB |
+| ss_hot_lowrc | -1.40 to -1.07 dB | -1.79 to -0.60 dB | 90.0 deg | -20.6 dB | -3.7 dB |
+
+The `.sp` figures at 2.3 GHz agree with the `.ac` figures of `states` (S21 of each state, worst S11). The output is
+the source follower's, about 3 dB of return loss; the specification sets no output match.
+
 ## The transient bench
 
 `ramvsum/tran.py` searches the table at the corner in force, then runs one ngspice transient of the whole circuit with
