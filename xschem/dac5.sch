@@ -28,12 +28,37 @@ C {devices/lab_pin.sym} -80 230 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -80 200 0 0 {name=l8 lab=vss}
 T {6 always-on units into the sp load: word 0 sits further below balance than word 31 above it, for isolation} -60 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=R1 W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 -230 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 300 -230 0 0 {name=l9 lab=load_top}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l10 lab=sp}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l11 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=R3 W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -530 0 0 {name=l163 lab=vdd}
+C {devices/lab_pin.sym} 300 -470 0 0 {name=l164 lab=load_top}
+C {devices/lab_pin.sym} 280 -500 0 0 {name=l165 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 450 -500 0 0 {name=R4 W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 450 -530 0 0 {name=l166 lab=vdd}
+C {devices/lab_pin.sym} 450 -470 0 0 {name=l167 lab=load_top}
+C {devices/lab_pin.sym} 430 -500 0 0 {name=l168 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 -500 0 0 {name=R5 W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -530 0 0 {name=l169 lab=vdd}
+C {devices/lab_pin.sym} 600 -470 0 0 {name=l170 lab=load_top}
+C {devices/lab_pin.sym} 580 -500 0 0 {name=l171 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 750 -500 0 0 {name=R6 W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 750 -530 0 0 {name=l172 lab=vdd}
+C {devices/lab_pin.sym} 750 -470 0 0 {name=l173 lab=load_top}
+C {devices/lab_pin.sym} 730 -500 0 0 {name=l174 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 -500 0 0 {name=R7 W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -530 0 0 {name=l175 lab=vdd}
+C {devices/lab_pin.sym} 900 -470 0 0 {name=l176 lab=load_top}
+C {devices/lab_pin.sym} 880 -500 0 0 {name=l177 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1050 -500 0 0 {name=R8 W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1050 -530 0 0 {name=l178 lab=vdd}
+C {devices/lab_pin.sym} 1050 -470 0 0 {name=l179 lab=load_top}
+C {devices/lab_pin.sym} 1030 -500 0 0 {name=l180 lab=vss}
+T {common-mode shift, six load units in parallel (250 ohm). The constant 37 units through it drop sp and sn together by 93 mV at tt and 110 mV at ff_hot_highrc, which lowers the VGA tail and moves margin from the CS device to the steering pair, whose drain sits lowest at word pair (31, 31). The steering pair then keeps 0.13 V at ff_hot_highrc and the CS device 0.26 V at ss_hot. Built from the load unit, so the shift tracks the loads over corners} 300 -620 0 0 0.2 0.2 {}
 T {sp load, 2.85 x 12 um, 1.5 kohm: 15 mV a unit, word 0 at -0.57 V, word 31 at +0.38 V, contacts under 10 percent} 320 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -200 0 0 {name=R2 W=2.85 L=12 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -230 0 0 {name=l12 lab=vdd}
+C {devices/lab_pin.sym} 600 -230 0 0 {name=l12 lab=load_top}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l13 lab=sn}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l14 lab=vss}
 T {sn load, same as R1} 620 -190 0 0 0.2 0.2 {}
