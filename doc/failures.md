@@ -58,6 +58,18 @@ Attempts, each run with `states` (NF at ss_hot_lowrc unless named):
    -13.1 dB) and a 60 ohm load added nothing. Kept: NF 11.5 to 14.9 dB at the five corners, the worst 14.87 dB at
    ss_hot.
 
+**Steering pair 0.010 V out of triode at the fast, hot, high-passive crossing.** At ff, 1.71 V, 85 C with high
+resistors and capacitors, `sum` sits lowest at word pair (31, 31) and the steering devices were 0.010 V out of triode
+(output design bench), against 0.1 V, while the CS devices kept 0.42 V. The summing load was tried first: 50 ohm gave
+0.105 V but NF 15.30 dB at ss_hot against the 15 dB design target, and 53 ohm 0.065 V. Fix: the steering gates come
+down instead, so margin moves from the CS device to the steering device. Both DAC loads return to vdd through one
+shared resistor of six load units (about 250 ohm), which the DAC's fixed 37 units of current drop by 93 mV at tt and
+110 mV at that crossing, where the loads are highest; sp minus sn is unchanged. The steering margin there is 0.132 V
+(output bench) and 0.143 V (frontend bench), the CS margin 0.31 V at ss_cold and 0.26 V at ss_hot at least, and the
+I-Q angle move at the gates at that crossing fell from 4.7 to 2.6 degrees. It costs about 6 percent of CS current,
+0.1 to 0.4 dB of gain and 0.3 dB of NF at tt (13.23 dB); every `states` row holds at the five corners and at the
+crossing (`signoff sim ... states --samples 0`, and `crossings/ramvsum.toml` at ff_hot_highrc).
+
 **Buffer current collapsed at the largest summed current.** With a standard-Vt follower, `src` sat at 0.33 V at word
 pair (31, 31), and the 0.15 um current source fell to 6.2 mA at tt and 4.7 mA at ss_cold. Fix: a low-Vt follower of
 250 um, which lifts `src` by about 0.2 V (7.6 mA at tt, 6.8 mA at ss_cold).
@@ -223,7 +235,8 @@ the extracted core.
 output conductance and the CS device's Cgd into each gate changes with the word. Attempts: (1) steering pair L of
 0.25 um and the larger coupling capacitor, 0.41 degree at tt (entry above); (2) a longer steering pair, which lowers
 word-0 isolation, because the leak at word 0 is the off device's capacitance; (3) the NF work (attempt 5 of the NF
-entry) took the pair back to L = 0.15 um and the CS device to 250 um, which raised the move to 2.07 degrees at tt. The
+entry) took the pair back to L = 0.15 um and the CS device to 250 um, which raised the move to 2.07 degrees at tt.
+The DAC's lower common mode (entry "Steering pair 0.010 V out of triode") brought it to 1.83 degrees at tt. The
 table is searched at each corner and sample on the whole circuit, so it absorbs the move: RMS phase error 0.57 to
 0.86 degree at the five corners, and the behavioural model follows it to 0.5 degree.
 
@@ -237,13 +250,6 @@ left is the package and the core's coupling from tail to `sum`. Attempts: (1) th
 58 pF (entry "I-Q span short"); (2) the tail-to-sum coupling from 17.6 to 2.0 fF a VGA in four layout steps (entry
 "Tail to sum"); (3) a 350 um CS device or a 100 um steering pair, for NF, lost isolation (32.7 and 31.3 dB) and were
 not kept. The project row `word0_isolation` (at least 33 dB) holds at every corner.
-
-**Steering margin 0.010 V at the ff_hot_highrc crossing (target 0.1 V).** At fast devices, 1.71 V, 85 C and high
-passives, `sum` sits lowest at word pair (31, 31) and the steering devices are 0.010 V out of triode (output design
-bench, `doc/crossings.md`). Attempts on the summing load, the only element that sets that level: 50 ohm gave 0.105 V
-but NF 15.30 dB at ss_hot against the 15 dB design target; 53 ohm gave 0.065 V; 60 ohm added nothing to NF over
-57 ohm (NF attempt 5). Every `states` row holds at that crossing on the extracted core (NF 14.01 dB, RMS phase
-0.57 degree).
 
 **Buffer current 6.3 to 10.5 mA over the word pairs (budget 8 mA).** The 200/0.15 um current source is copied from a
 diode held near 0.6 V, while its own drain, the follower's source, moves from 0.17 V at word pair (31, 31) at ss_hot
