@@ -385,3 +385,67 @@ The reviewer found no fault in the superposition, the sign of each port current,
 its interpolation, the nominal-only model (every row is judged on the whole-circuit search for each sample), the
 model's description and the dac5 bench's windows.
 
+Review of the DAC's common-mode shift
+-------------------------------------
+
+One reviewer who had no part in the change read the specification, the plan, the locked limits and the change (both
+DAC loads returned to vdd through one shared resistor of six load units, which lowers sp and sn together), and worked
+cases by hand. No case let a binding row fail unseen. The faults, with the figures from the ``make datasheet`` run on
+b3f1a1f and the design benches on 5ddd894:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - The CS margin was quoted at word pair (31, 31), where the steering drain is lowest, but the CS drain is lowest
+       near the DAC's balance word (about 18), by an estimated 0.11 to 0.18 V.
+     - medium
+     - The frontend bench takes the least CS margin over (31, 0), (0, 31), (16, 16), (31, 31) and (0, 0); (16, 16) is
+       within two words of the balance. It gives 0.26 V at ss_hot and 0.31 V at ss_cold with the shift. A sweep over
+       every word is not run.
+     - frontend design bench, outside CI.
+   * - 47
+     - The shift's NF cost was quoted at tt only, where the rejected 50 ohm load had been judged at ss_hot.
+     - medium
+     - NF at state 8 at the five corners before and after (``doc/failures.md``): 14.75 to 14.78 dB at ss_hot, under the
+       15 dB design target.
+     - Row ``nf`` at every corner in CI.
+   * - 48
+     - "Every states row holds" rested on runs without mismatch.
+     - medium
+     - The ``make datasheet`` run has the 10 samples at each corner: worst RMS phase 0.64 to 1.26 degrees.
+     - Row ``phase_rms_mismatch`` in CI.
+   * - 49
+     - The I-Q angle move at the gates was quoted only where it improved.
+     - medium
+     - It improved at every corner run: 2.07 to 1.83 degrees at tt, 4.7 to 2.6 at the ff_hot_highrc crossing; 1.16 to
+       2.18 degrees at the other four corners, against 1.25 to 2.35 before. It stays open against 0.3 degree.
+     - ``signoff/pending`` (vga-angle-move).
+   * - 50
+     - The drop's spread with the resistor corners was given at tt and one crossing only.
+     - low
+     - 93 mV at tt, 110 mV at high resistors (ff_hot_highrc, and ss_hot has the same resistors), 76 mV at
+       ss_cold_lowrc; it scales with the load resistance, so the CS margin is least at high resistors.
+     - frontend design bench at the corners and crossings.
+   * - 51
+     - Compression was not reported after the change.
+     - low
+     - P1dB at state 8 at tt is -1.92 dBm (was -2.51), against -8 dBm.
+     - Row ``p1db`` in CI.
+   * - 52
+     - The shift's side effects on the stretch rows were not stated.
+     - low
+     - The amplitude error at ff_cold rose from 0.133 to 0.206 dB, over the 0.2 dB stretch row (which gates
+       nothing); the 0.5 dB row holds.
+     - Stretch row ``amp_rms_stretch``, printed in CI.
+
+The reviewer found no fault in the word-0 leak (sp minus sn is unchanged), the RF coupling through the shared node
+(-45 dB at 1 pF), settling (the DAC's total current is fixed, so a code step leaves the shared node where it was),
+mismatch (common mode only), the DAC's own headroom, its current budget and the steering margin's worst case.
+

@@ -66,9 +66,15 @@ down instead, so margin moves from the CS device to the steering device. Both DA
 shared resistor of six load units (about 250 ohm), which the DAC's fixed 37 units of current drop by 93 mV at tt and
 110 mV at that crossing, where the loads are highest; sp minus sn is unchanged. The steering margin there is 0.132 V
 (output bench) and 0.143 V (frontend bench), the CS margin 0.31 V at ss_cold and 0.26 V at ss_hot at least, and the
-I-Q angle move at the gates at that crossing fell from 4.7 to 2.6 degrees. It costs about 6 percent of CS current,
-0.1 to 0.4 dB of gain and 0.3 dB of NF at tt (13.23 dB); every `states` row holds at the five corners and at the
-crossing (`signoff sim ... states --samples 0`, and `crossings/ramvsum.toml` at ff_hot_highrc).
+I-Q angle move at the gates fell from 4.7 to 2.6 degrees at that crossing and from 2.07 to 1.83 degrees at tt. It
+costs about 6 percent of CS current and 0.1 to 0.4 dB of gain. NF at state 8 went from 12.90, 12.30, 14.75, 11.29
+and 14.32 dB to 13.23, 12.41, 14.78, 11.17 and 14.37 dB at tt, ss_cold, ss_hot, ff_cold and ss_hot_lowrc, so ss_hot
+keeps 0.2 dB under the 15 dB design target; P1dB at tt went from -2.51 to -1.92 dBm; the worst RMS phase error of the
+10 mismatch samples is 0.64 to 1.26 degrees at the five corners. The amplitude error at ff_cold rose from 0.133 to
+0.206 dB, just over the 0.2 dB stretch row (the binding row is 0.5 dB). Every row holds at the five corners with
+mismatch (`make datasheet` on b3f1a1f) and at the crossing (`make crossings`). The CS margin is taken over word pairs
+(31, 0), (0, 31), (16, 16), (31, 31) and (0, 0) in the frontend bench; (16, 16) lies within two words of the DAC's
+balance word, where the CS drain sits lowest.
 
 **Buffer current collapsed at the largest summed current.** With a standard-Vt follower, `src` sat at 0.33 V at word
 pair (31, 31), and the 0.15 um current source fell to 6.2 mA at tt and 4.7 mA at ss_cold. Fix: a low-Vt follower of
@@ -238,7 +244,7 @@ word-0 isolation, because the leak at word 0 is the off device's capacitance; (3
 entry) took the pair back to L = 0.15 um and the CS device to 250 um, which raised the move to 2.07 degrees at tt.
 The DAC's lower common mode (entry "Steering pair 0.010 V out of triode") brought it to 1.83 degrees at tt. The
 table is searched at each corner and sample on the whole circuit, so it absorbs the move: RMS phase error 0.57 to
-0.86 degree at the five corners, and the behavioural model follows it to 0.5 degree.
+0.95 degree at the five corners, and the behavioural model follows it to 0.21 degree (`make datasheet` on b3f1a1f).
 
 **Gate level -3.71 dB at tt (budget -2.5 dB).** Attempts: (1) 112 ohm branch resistors, a 4.1 pF coupling capacitor
 and a 5.0 nH coil gave -2.42 dB at tt (entry above); (2) the network at 1.3, 1.5 and 2 times that impedance level for
