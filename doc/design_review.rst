@@ -430,8 +430,9 @@ b3f1a1f and the design benches on 5ddd894:
    * - 50
      - The drop's spread with the resistor corners was given at tt and one crossing only.
      - low
-     - 93 mV at tt, 110 mV at high resistors (ff_hot_highrc, and ss_hot has the same resistors), 76 mV at
-       ss_cold_lowrc; it scales with the load resistance, so the CS margin is least at high resistors.
+     - 93 mV at tt, 110 mV at ff_hot_highrc and 76 mV at ss_cold_lowrc (one-resistor runs); the drop scales with
+       the load resistance, so it is largest at the corners with high resistors, where the frontend bench's CS
+       margins above were taken.
      - frontend design bench at the corners and crossings.
    * - 51
      - Compression was not reported after the change.
