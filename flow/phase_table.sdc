@@ -40,8 +40,9 @@ set_input_delay -clock sclk -max 6.0 [get_ports {code[*]}]
 set_input_delay -clock sclk -min 1.0 [get_ports {code[*]}]
 
 # DAC words
-# The DACs take about 58 ns to settle, so a word may take 12 ns from the edge or code that moves it, which leaves
-# them 8 ns of the period. The DAC inputs have no hold requirement.
+# The DAC settles the output phase in at most 24 ns after its word changes, so a word may take 12 ns from the edge
+# or code that moves it and still settle within 50 ns; that leaves 8 ns of the period. The DAC inputs have no hold
+# requirement.
 set_output_delay -clock sclk -max 8.0 [get_ports {wi[*] wq[*]}]
 set_output_delay -clock sclk -min 0.0 [get_ports {wi[*] wq[*]}]
 

@@ -270,7 +270,7 @@ propagated clocks, parasitics from the kit's RCX rules). The flow repairs at bot
 `setup_slack_ns`, `hold_slack_ns` (the worse corner each) and `violations` (router DRC, antennas and KLayout DRC), and
 prints no figure when a stage, a report or a line of one is missing. sclk is 50 MHz. The host launches mosi and cs_n
 on the falling edge (4 ns at most) and samples miso on the rising one (4 ns of output delay); code arrives 6 ns after
-the edge and the DAC words get 12 ns, well within the DAC's own settling. In the run on 306a63e (142 s) setup slack is
+the edge and the DAC words get 12 ns, which with the DAC's own 24 ns at most stays inside its 50 ns. In the run on 306a63e (142 s) setup slack is
 1.32 ns (slow, code to wq), hold slack 0.18 ns (fast, the falling-edge read shift) and there are no violations.
 
 ## Planted faults

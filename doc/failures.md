@@ -184,8 +184,8 @@ the clock tree's load cells and one unused adder output have none.
 
 **Thin setup margin from code to the DAC words.** A first budget of 6 ns in and 10 ns out left 4 ns for code to wi and
 wq, and setup slack at the slow corner was 0.21 ns, because each code bit fans out to about 100 mux selects ahead of
-the 16 to 1 mux. Fix: the words get 12 ns (an 8 ns output delay), since the DAC settles in about 58 ns; slack is now
-1.32 ns.
+the 16 to 1 mux. Fix: the words get 12 ns (an 8 ns output delay), which the DAC's own settling (at most 24 ns with the carrier on)
+leaves room for within 50 ns; slack is now 1.32 ns.
 
 **DAC settling read on the carrier's start-up.** The dac5 bench stepped the code 20 ns after the carrier started and
 read 52 to 64 ns against the 50 ns target. Starting the carrier leaves a DC offset on the VGA gates (10 mV on the Q
