@@ -154,3 +154,4 @@ Every item below stands in `signoff/pending` with its figure and reason:
 | quad_rc-gate-level | weaker gate -3.70 dB at tt, -4.99 at ss_hot, -4.77 at ss_cold (frontend design bench on the schematic leaves, run on 5ddd894), against the -2.5 dB budget: the network at 1.65 times the first impedance level and w R C = 1.17 trade gate level for lower noise; gain and NF rows hold on the extracted core; attempts in doc/failures.md, block targets left open |
 | vga-word0-isolation | whole-circuit output at word pair (0, 0) 36.9 dB (ss_hot_lowrc) to 38.1 dB (tt) under each VGA at word 31 at the weaker VGA of each corner (states on the extracted core, five corners, make datasheet on b3f1a1f), against the 40 dB one-end target; dac5 with its VGA alone gives 48 to 74 dB, so the rest is the package and the core's tail-to-sum coupling (2.0 fF per VGA); the project row word0_isolation (at least 33 dB) holds; attempts in doc/failures.md, block targets left open |
 | bias-buffer-current | buffer draws 8.7 to 9.8 mA with sum at its idle level (bias design bench) and 6.6 to 7.8 mA at word pair (31, 31) (output design bench) over the five corners, on the schematic leaves, run on 5ddd894, against 8 mA: the short current source follows the follower's source level; a 20/0.5 um unit reaches 7.31 to 8.76 mA but costs 0.4 dB of gain and 0.18 dB of NF at ss_hot, 1.4 dB of P1dB at ss_cold and half the damping margin at sum, so the present source is kept; every row holds (doc/failures.md, block targets left open) |
+| amp-rms-stretch-ff-cold | RMS amplitude error 0.206 dB at ff_cold against the 0.2 dB stretch row, which gates nothing (states on the extracted core, CI of f54a63e; 0.133 dB before the DAC's common-mode shift); the 0.5 dB row holds at every corner; the model's table confirmed on the circuit gives 0.083 dB there (make datasheet on b3f1a1f), so the whole-circuit search's one-word refinement is what sets it |
