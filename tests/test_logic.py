@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -8,8 +7,6 @@ from ramvsum import logic
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 BENCHES = ROOT / "benches/logic"
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 
 
 def figures(rtl, folder):
