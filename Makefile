@@ -39,21 +39,23 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@
 	@! grep -nE '\bnet[0-9]+\b' $@ || { echo "$@: a device pin reaches no label"; rm -f $@; exit 1; }
 
-# the drawn core: Magic writes the GDS, signoff extracts it, and the fingers are folded for the whole-circuit runs
-layout: build/folded/core.spice
+# drawn cells: each Magic script writes its GDS from its own folder in build/mag, signoff extracts it, and the
+# fingers are folded for the whole-circuit runs
+DRAWN := core
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/folded/%.spice)
 
-build/gds/core.gds: layout/core.tcl
-	rm -rf build/mag
-	@mkdir -p build/mag build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null > build/mag/magic.log 2>&1
-	@! grep -n "Error" build/mag/magic.log || { echo "layout/core.tcl: Magic stopped on an error"; rm -f $@; exit 1; }
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf build/mag/$*
+	@mkdir -p build/mag/$* build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null > build/mag/$*.log 2>&1
+	@! grep -n "Error" build/mag/$*.log || { echo "layout/$*.tcl: Magic stopped on an error"; rm -f $@; exit 1; }
 	@test -s $@
 
-build/extracted/core.spice: build/gds/core.gds build/netlist/core.spice signoff/core.toml
-	signoff extract signoff/core.toml core
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
 	@test -s $@
 
-build/folded/core.spice: build/extracted/core.spice ramvsum/fold.py $(VENV)/.done
+build/folded/%.spice: build/extracted/%.spice ramvsum/fold.py $(VENV)/.done
 	$(PY) -m ramvsum.fold $< $@
 
 core: setup netlists build/folded/core.spice

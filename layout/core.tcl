@@ -1,38 +1,6 @@
 # ramvsum core: quadrature network, both VGAs, summing load and decoupling, drawn from the kit's generators
 
-# ---- drawing helpers shared by every part
-
-proc lay_box {x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-}
-
-proc lay_paint {layer x1 y1 x2 y2} {
-    lay_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# stacked vias over one box, each metal 0.1 um beyond it
-proc lay_via {vias x1 y1 x2 y2} {
-    set metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}}
-    foreach via $vias {
-        foreach metal [dict get $metals $via] {
-            lay_paint $metal [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-        }
-    }
-    foreach via $vias {
-        lay_paint $via $x1 $y1 $x2 $y2
-    }
-}
-
-# a kit device from its generator, saved in the working folder before it is placed
-proc lay_device {device parameters} {
-    set p [magic::gencell_defaults $device sky130 $parameters]
-    set p [sky130::${device}_check $p]
-    set name [magic::gencell_makecell sky130::$device {*}$p]
-    load $name
-    save $name
-    return $name
-}
+source layout/draw.tcl
 
 # ---- network
 
@@ -114,10 +82,10 @@ proc net_wells {x1 y1 x2 y2} {
 
 # c4 is XC4's side in um; 5 to 14 was drawn DRC clean, and below 4 its plate misses the via2 strap
 proc net_core_net {{c4 8.5} {dir build}} {
-    # cells are saved in the working folder, so work in build/mag
-    file mkdir $dir/mag $dir/gds
+    # cells are saved in the working folder, so work in build/mag/core
+    file mkdir $dir/mag/core $dir/gds
     set home [pwd]
-    cd $dir/mag
+    cd $dir/mag/core
     drc off
     set top core_net
 
@@ -437,8 +405,8 @@ proc vga_half {side branch cells} {
 
 proc vga_core_vgas {} {
     set root [pwd]
-    file mkdir build/mag build/gds
-    cd build/mag
+    file mkdir build/mag/core build/gds
+    cd build/mag/core
 
     # start from an empty cell: load would read an old core_vgas.mag and paint over it
     file delete -force core_vgas.mag
@@ -537,7 +505,7 @@ proc core_core {} {
     set root [pwd]
     net_core_net
     vga_core_vgas
-    cd build/mag
+    cd build/mag/core
     file delete -force core.mag
 
     # the VGAs 3 um right of the network, so their inputs meet its outputs on straight m3 at y = +-50
