@@ -12,6 +12,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORE_LEAVES := quad_rc vga sum_load dump_decap
 CONFIGS := $(wildcard signoff/*.toml)
+# the IP first, then the drawn cells' own configurations
+RUN_CONFIGS := signoff/ramvsum.toml $(filter-out signoff/ramvsum.toml %.limits.toml,$(CONFIGS))
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -77,13 +79,22 @@ logic: setup
 test: setup
 	$(PY) -m pytest -q tests
 
-check: test netlists rtl build/folded/core.spice
+# Every configuration runs side by side, the IP's first: the drawn cells' runs are short and fill the cores
+# that the IP's benches leave idle. Each log is printed whole, with its wall time, once all have ended.
+check: test netlists rtl layout
 	$(PY) -m ramvsum.matching build/extracted/core.spice
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@rm -rf build/ci; mkdir -p build/ci
+	@for config in $(RUN_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status; \
+	    echo $$(( $$(date +%s) - start )) > build/ci/$$name.seconds ) & \
+	done; wait
+	@status=0; for config in $(RUN_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/ci/$$name.log; \
+	  echo "== $$config: exit $$(cat build/ci/$$name.status), wall time $$(cat build/ci/$$name.seconds) s"; \
+	  [ "$$(cat build/ci/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # the 16 states at one corner: a locked corner's name, or a process (tt, ss, ff) with TEMP and VDD
 states: setup netlists build/folded/core.spice

@@ -107,7 +107,9 @@ def circuit(vdd, bits_from_sources=True, source="vs src 0 dc 0 ac 1"):
     caller drives nodes wi4..wq0 itself.
     """
     lines = input_port(source) + [
-        f"rload rfout 0 {R_PORT} noisy=0",
+        "* output port: idle in forward runs, driven for S22",
+        f"rload rfout oport {R_PORT} noisy=0",
+        "vout oport 0 dc 0 ac 0",
         f"vsupply board 0 dc {vdd}",
     ]
     lines += package_leads()

@@ -100,11 +100,26 @@ def limit_text(row):
     return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
+# S-parameters and noise figure to 0.1 dB, other gains and errors to 0.01 dB or degree
+TENTHS = ("s11", "s22", "nf")
+DECIMALS = {"dB": 2, "deg": 2, "dBm": 1, "mW": 1, "ohm": 2, "ns": 2, "V": 3}
+
+
+def rounded(row, value):
+    """A figure as the field writes it: the row's unit sets the decimals, and counts are whole."""
+    name = row["name"]
+    if any(name == key or name.startswith(key + "_") for key in TENTHS):
+        decimals = 1
+    else:
+        decimals = DECIMALS.get(row.get("unit", ""), 0)
+    return f"{value:.{decimals}f}"
+
+
 def cell(row, extracted, schematic):
     def show(value):
         if value is None:
             return "-"
-        return f"{value:.4g}" + ("" if met(row, value) else " (missed)")
+        return rounded(row, value) + ("" if met(row, value) else " (missed)")
     return f"{show(extracted)} / {show(schematic)}"
 
 

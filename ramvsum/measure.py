@@ -21,7 +21,7 @@ class StateFigure(NamedTuple):
     worst: float
 
 
-class S11Figure(NamedTuple):
+class ReflectionFigure(NamedTuple):
     value: float
     state: int
     frequency: float
@@ -88,12 +88,12 @@ def gain_min_db(gains_db):
     return StateFigure(float(gains[state]), state, float(gains[state]))
 
 
-def s11_max_db(frequencies_hz, s11):
-    """Worst |S11| in dB; s11 is complex or linear magnitude, one row per state."""
+def reflection_max_db(frequencies_hz, reflections):
+    """Worst |S11| or |S22| in dB over the band; complex or linear magnitude, one row per state."""
     frequencies = _finite(frequencies_hz, "frequencies")
-    reflection = np.abs(_finite(s11, "s11", STATES, dtype=complex))
+    reflection = np.abs(_finite(reflections, "reflection", STATES, dtype=complex))
     if reflection.ndim != 2 or reflection.shape[1] != frequencies.size:
-        raise MeasurementError(f"s11 has shape {reflection.shape}, expected ({STATES}, {frequencies.size})")
+        raise MeasurementError(f"reflection has shape {reflection.shape}, expected ({STATES}, {frequencies.size})")
     if np.any(np.diff(frequencies) <= 0):
         raise MeasurementError("frequencies are not strictly increasing")
 
@@ -107,11 +107,11 @@ def s11_max_db(frequencies_hz, s11):
     if np.count_nonzero(in_band) < BAND_POINTS:
         raise MeasurementError(f"{np.count_nonzero(in_band)} points in band, at least {BAND_POINTS} needed")
     if np.any(reflection[:, in_band] <= 0):
-        raise MeasurementError("s11 holds a zero magnitude")
+        raise MeasurementError("reflection holds a zero magnitude")
 
     band = reflection[:, in_band]
     state, index = np.unravel_index(int(np.argmax(band)), band.shape)
-    return S11Figure(float(20 * np.log10(band[state, index])), int(state), float(frequencies[in_band][index]))
+    return ReflectionFigure(float(20 * np.log10(band[state, index])), int(state), float(frequencies[in_band][index]))
 
 
 # corners and samples

@@ -42,7 +42,8 @@ def _figures(values):
     return phase_rms_deg(phases).value, amp_rms_db(gains).value
 
 
-def _score(values):
+def table_score(values):
+    """The search's cost of a table's 16 S21 values: squared RMS phase error plus weighted squared RMS amplitude error."""
     phase, amplitude = _figures(values)
     return phase ** 2 + (DB_WEIGHT * amplitude) ** 2
 
@@ -69,7 +70,7 @@ def pick(candidates, reference_deg, amplitudes):
             cost = _costs(phases[state], levels[state], reference + STEP_DEG * state, amplitude_db)
             chosen.append(int(np.argmin(cost)))
         picked = np.array([values[state][index] for state, index in enumerate(chosen)])
-        score = _score(picked)
+        score = table_score(picked)
         if best is None or score < best[0]:
             best = (score, [keys[state][index] for state, index in enumerate(chosen)], reference, amplitude)
     return best[1], best[2], best[3]

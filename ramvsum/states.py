@@ -43,19 +43,34 @@ class Whole:
         return value
 
     def band(self, pair):
-        """S21 at 2.3 GHz and S11 over the band."""
+        """S21 at 2.3 GHz, and S11 and S22 over the band."""
         self.set_words(pair)
         start, stop, points = BAND
-        self.session.command(f"ac lin {points} {start:.6g} {stop:.6g}")
+        sweep = f"ac lin {points} {start:.6g} {stop:.6g}"
+        self.session.command(sweep)
         frequency = np.real(self.session.vector("frequency"))
         s21 = 2 * self.session.vector("rfout")
         s11 = 2 * self.session.vector("port") - 1
         self.session.destroy()
+
+        # reverse: the output port driven, the input port's source idle and still 50 ohm
+        self.session.command("alter vs acmag=0")
+        self.session.command("alter vout acmag=1")
+        try:
+            self.session.command(sweep)
+            reverse = np.real(self.session.vector("frequency"))
+            s22 = 2 * self.session.vector("rfout") - 1
+            self.session.destroy()
+        finally:
+            self.session.command("alter vout acmag=0")
+            self.session.command("alter vs acmag=1")
+        if reverse.shape != frequency.shape or np.any(reverse != frequency):
+            raise MeasurementError("the reverse sweep's grid differs from the forward one")
         centre = np.argmin(np.abs(frequency - bench.FREQUENCY))
         if abs(frequency[centre] - bench.FREQUENCY) > 1e3:
             raise MeasurementError("the band sweep misses 2.3 GHz")
-        self.runs += 1
-        return frequency, complex(s21[centre]), s11
+        self.runs += 2
+        return frequency, complex(s21[centre]), s11, s22
 
     def noise(self, pair):
         self.set_words(pair)
@@ -77,8 +92,8 @@ def deck(header, netlist, vdd, root=bench.ROOT):
                       bench.circuit(vdd), ".end"])
 
 
-def search_and_confirm(whole, out=print):
-    """Sweep, predict, pick, refine, confirm; returns the figures and the per-state record."""
+def whole_search(whole):
+    """Sweep, predict, pick and refine: the table's 16 pairs, the 32 x 32 prediction and the two sweeps."""
     s21_i = np.array([whole.s21((word, 0)) for word in range(search.WORDS)])
     s21_q = np.array([s21_i[0]] + [whole.s21((0, word)) for word in range(1, search.WORDS)])
     predicted = search.predict(s21_i, s21_q)
@@ -90,13 +105,19 @@ def search_and_confirm(whole, out=print):
             if key not in measured:
                 measured[key] = whole.s21(key)
     final = search.refined_table(pairs, measured, reference, amplitude)
+    return final, predicted, s21_i, s21_q
 
+
+def confirm(whole, final, predicted, s21_i, s21_q):
+    """The 16 pairs on the whole circuit: S21, S11 and S22 over the band, NF at state 8; figures and the record."""
     s21 = []
     s11 = []
+    s22 = []
     for pair in final:
-        frequency, centre, reflection = whole.band(pair)
+        frequency, centre, input_reflection, output_reflection = whole.band(pair)
         s21.append(centre)
-        s11.append(reflection)
+        s11.append(input_reflection)
+        s22.append(output_reflection)
     s21 = np.array(s21)
     phases = np.degrees(np.angle(s21))
     gains = 20 * np.log10(np.abs(s21))
@@ -105,7 +126,8 @@ def search_and_confirm(whole, out=print):
         "phase": measure.phase_rms_deg(phases),
         "amp": measure.amp_rms_db(gains),
         "gain": measure.gain_min_db(gains),
-        "s11": measure.s11_max_db(frequency, np.array(s11)),
+        "s11": measure.reflection_max_db(frequency, np.array(s11)),
+        "s22": measure.reflection_max_db(frequency, np.array(s22)),
         "nf": whole.noise(final[NOISE_STATE]),
         "span": search.span_deg(s21_i[-1], s21_q[-1]),
         "iso_i": 20 * np.log10(abs(s21_i[-1]) / abs(s21_i[0])),
@@ -119,7 +141,19 @@ def search_and_confirm(whole, out=print):
     for state, pair in enumerate(final):
         record.append((state, pair, gains[state], phases[state] - phases[0], errors[state],
                        predicted_phase[state], 20 * np.log10(abs(predicted_s21[state]))))
+    return figures, record
+
+
+def search_and_confirm(whole):
+    """The whole-circuit search and its confirmation; returns the figures, the record and the pairs."""
+    final, predicted, s21_i, s21_q = whole_search(whole)
+    figures, record = confirm(whole, final, predicted, s21_i, s21_q)
     return figures, record, final
+
+
+def better_table(confirmed_s21, candidate_s21):
+    """True where the candidate table, confirmed on the same circuit, scores lower on the search's own cost."""
+    return search.table_score(candidate_s21) < search.table_score(confirmed_s21)
 
 
 def report(figures, record, label, conditions="", out=print):
@@ -133,10 +167,13 @@ def report(figures, record, label, conditions="", out=print):
     out(f"worst amplitude error: state {amp.state} ({amp.worst:+.2f} dB) at {label}")
     out(f"least gain: state {gain.state} at {label}")
     out(f"worst S11: state {s11.state} at {s11.frequency / 1e9:.2f} GHz at {label}")
+    s22 = figures["s22"]
+    out(f"worst S22: state {s22.state} at {s22.frequency / 1e9:.2f} GHz at {label}")
     out(f"phase_rms_deg = {phase.value:.4f}")
     out(f"amp_rms_db = {amp.value:.4f}")
     out(f"gain_min_db = {gain.value:.4f}")
     out(f"s11_max_db = {s11.value:.4f}")
+    out(f"s22_max_db = {s22.value:.4f}")
     out(f"nf_db = {figures['nf']:.4f}")
     out(f"iq_span_deg = {figures['span']:.3f}")
     wi, wq = record[MIDDLE_STATE][1]
@@ -193,7 +230,7 @@ def model_table(whole, built, confirmed_s21, final, label, folder, out=print):
         f"RMS amplitude {measure.amp_rms_db(confirmed_gains).value:.3f} dB; model table on the circuit: "
         f"{columns[1][2].value:.3f} deg, {columns[1][3].value:.3f} dB")
     write_table(folder, pairs, label, columns[1][2].value, columns[1][3].value)
-    return agreement
+    return pairs, on_circuit
 
 
 def write_table(folder, pairs, label, phase_rms, amp_rms):
@@ -222,11 +259,11 @@ def main():
         session = Session(log_path=signoff["folder"] / "ngspice.log")
         session.load(deck(signoff["header"], signoff["netlist"], vdd))
         whole = Whole(session, vdd)
-        figures, record, final = search_and_confirm(whole)
-        report(figures, record, label, signoff["conditions"])
+        final, predicted, s21_i, s21_q = whole_search(whole)
+        figures, record = confirm(whole, final, predicted, s21_i, s21_q)
         if signoff["seed"]:
             print(f"the behavioural model is built on the nominal devices of each corner, not on mismatch sample "
-                  f"{signoff['seed']}; this sample's table is searched on its own transistors above")
+                  f"{signoff['seed']}; this sample's table is searched on its own transistors below")
         else:
             # the port decks come after the search, so a sample's draws are those of the states deck alone
             started = time.monotonic()
@@ -237,7 +274,17 @@ def main():
             session.use(TITLE)
             print(f"{port_runs} port analyses for the behavioural model in {time.monotonic() - started:.0f} s, "
                   "sum held at " + ", ".join(f"{level:.3f}" for level in levels) + " V")
-            model_table(whole, built, figures["s21"], final, label, signoff["folder"])
+            model_pairs, model_s21 = model_table(whole, built, figures["s21"], final, label, signoff["folder"])
+
+            # The whole-circuit search refines one word either side of its superposition pick, so the model's
+            # table, searched over every pair, can end better; the rows then judge that one.
+            if better_table(figures["s21"], model_s21):
+                print(f"table judged at {label}: the model's, which the whole circuit confirms better than the "
+                      "whole-circuit search's")
+                figures, record = confirm(whole, model_pairs, predicted, s21_i, s21_q)
+            else:
+                print(f"table judged at {label}: the whole-circuit search's")
+        report(figures, record, label, signoff["conditions"])
     except MeasurementError as error:
         print(f"states failed at {label}: {error}", file=sys.stderr)
         return 1

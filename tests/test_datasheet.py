@@ -50,3 +50,14 @@ def test_figures_file_missing_or_garbled_fails(tmp_path):
         datasheet.read_values(path)
     path.write_text("row,where,value,unit,netlist\nphase_rms,tt,0.76,deg,schematic\nnf,tt,12.9,dB,schematic\n")
     assert datasheet.read_values(path) == {"phase_rms": [("tt", 0.76, "deg")], "nf": [("tt", 12.9, "dB")]}
+
+
+def test_figures_rounded_as_the_field_writes_them():
+    assert datasheet.rounded({"name": "phase_rms", "unit": "deg"}, 0.6548) == "0.65"
+    assert datasheet.rounded({"name": "amp_rms_stretch", "unit": "dB"}, 0.20649) == "0.21"
+    assert datasheet.rounded({"name": "s11", "unit": "dB"}, -20.812) == "-20.8"
+    assert datasheet.rounded({"name": "s22", "unit": "dB"}, -12.349) == "-12.3"
+    assert datasheet.rounded({"name": "nf", "unit": "dB"}, 13.2253) == "13.2"
+    assert datasheet.rounded({"name": "p1db", "unit": "dBm"}, -3.627) == "-3.6"
+    assert datasheet.rounded({"name": "logic_bench", "unit": ""}, 0.0) == "0"
+    assert datasheet.cell({"name": "gain", "unit": "dB", "min": -8.0}, -8.004, None) == "-8.00 (missed) / -"

@@ -5,7 +5,7 @@ import pytest
 
 from ramvsum.measure import (
     MeasurementError, amp_rms_db, available_power_dbm, check_tran, dft_phasor, gain_min_db,
-    load_power_dbm, p1db_in_dbm, phase_errors_deg, phase_rms_deg, s11_max_db, worst,
+    load_power_dbm, p1db_in_dbm, phase_errors_deg, phase_rms_deg, reflection_max_db, worst,
 )
 
 CARRIER = 2.3e9
@@ -102,7 +102,7 @@ def test_s11_worst_state_and_frequency():
     frequencies = np.linspace(2.2e9, 2.4e9, 11)
     s11 = np.full((16, 11), 0.1 + 0.1j)
     s11[7, 3] = 0.3j
-    figure = s11_max_db(frequencies, s11)
+    figure = reflection_max_db(frequencies, s11)
     assert figure.value == pytest.approx(20 * math.log10(0.3))
     assert (figure.state, figure.frequency) == (7, frequencies[3])
 
@@ -113,7 +113,18 @@ def test_s11_worst_state_and_frequency():
 ])
 def test_s11_grid_must_cover_band(frequencies):
     with pytest.raises(MeasurementError):
-        s11_max_db(frequencies, np.full((16, frequencies.size), 0.1))
+        reflection_max_db(frequencies, np.full((16, frequencies.size), 0.1))
+
+
+def test_s22_worst_in_both_orders():
+    frequencies = np.linspace(2.2e9, 2.4e9, 11)
+    for first, second in ((0.2, 0.4), (0.4, 0.2)):
+        s22 = np.full((16, 11), 0.05 + 0j)
+        s22[0, 10] = first
+        s22[15, 0] = second
+        figure = reflection_max_db(frequencies, s22)
+        assert figure.value == pytest.approx(20 * math.log10(0.4))
+        assert figure.state == (0 if first > second else 15)
 
 
 def test_s11_rejects_nan_and_missing_state():
@@ -121,9 +132,9 @@ def test_s11_rejects_nan_and_missing_state():
     s11 = np.full((16, 11), 0.1)
     s11[2, 2] = np.nan
     with pytest.raises(MeasurementError):
-        s11_max_db(frequencies, s11)
+        reflection_max_db(frequencies, s11)
     with pytest.raises(MeasurementError):
-        s11_max_db(frequencies, np.full((15, 11), 0.1))
+        reflection_max_db(frequencies, np.full((15, 11), 0.1))
 
 
 # worst over corners

@@ -71,3 +71,25 @@ def test_superposition_offset_known_answers():
 def test_superposition_offset_rejects_garbled_vectors(bad):
     with pytest.raises((MeasurementError, TypeError)):
         search.superposition_offset_deg(*bad)
+
+
+def _table(phase_errors_deg, gains_db):
+    phases = np.radians(6.0 * np.arange(16) + np.asarray(phase_errors_deg))
+    return 10 ** (np.asarray(gains_db) / 20) * np.exp(1j * phases)
+
+
+def test_table_score_known_answer():
+    assert search.table_score(_table(np.zeros(16), np.zeros(16))) == pytest.approx(0, abs=1e-20)
+    # a 1 dB step on half the states is 0.5 dB RMS, weighed as 3 deg of phase
+    gains = np.r_[np.zeros(8), np.ones(8)]
+    assert search.table_score(_table(np.zeros(16), gains)) == pytest.approx((search.DB_WEIGHT * 0.5) ** 2)
+
+
+def test_better_table_in_both_orders():
+    from ramvsum.states import better_table
+
+    good = _table(np.r_[0.0, 0.5 * np.ones(15)], np.zeros(16))
+    bad = _table(np.r_[0.0, 3.0 * np.ones(15)], np.zeros(16))
+    assert better_table(bad, good)
+    assert not better_table(good, bad)
+    assert not better_table(good, good)

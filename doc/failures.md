@@ -126,6 +126,21 @@ at -20 dBm, and the bench fails unless its small-signal gain is within 0.5 dB of
 **Weak pmos mirror in the VGA bias.** With 4/1 um units the pmos copy of ibias needed 1.38 V, which pushed the copy
 into triode and gave 4.09 mA per VGA instead of about 6. Fix: 8/0.5 um units and no drain resistor.
 
+**Output match: S22 -3.1 dB with the follower alone.** The follower's output impedance is its 1/gm, 7 to 12 ohm over
+the corners, so S22 was -3.1 dB at tt and -2.4 dB at ff_cold (`states`, which now drives the output port for S22 in
+each confirmed state). Attempts, each `signoff sim signoff/ramvsum.toml states` at the five corners on the extracted core
+with the other leaves schematic, against the bounds of NF at ss_hot at most 0.5 dB over 14.78 dB, gain at least -6 dB
+and P1dB at least -6 dBm at tt: (1) a back-termination of seven 160 ohm bars (23 ohm) between the DC block and the
+pad gave S22 -12.3 dB at tt and -15.5 dB at ss_hot but -9.6 dB at ff_cold, where the follower is strongest and the
+bars are low, for 2.8 dB of gain at tt, 0.45 dB of NF at ss_hot and no current; (2) a follower that matches by its own
+1/gm, 30 fingers on a 2.4 mA source, gave -11.9 dB at tt and saved 5.6 mA (10 mW), but cost 1.0 dB of NF at ss_hot
+(15.77 dB) and 3.3 dB of gain; (3) six bars (26.7 ohm) gave -11.1 dB at ff_cold but 15.28 dB of NF at ss_hot, 0.50 dB
+over. Kept: seven bars of 1.75 um (24.6 ohm at tt), S22 -10.4 dB at ff_cold, -13.4 dB at tt and -17.1 dB at ss_hot,
+NF 15.26 dB at ss_hot (0.48 dB more), least gain -5.18 dB at ss_hot, P1dB -1.5 dBm at tt (-1.9 dBm before, `make datasheet` on
+b3f1a1f), supply current unchanged. Both margins are thin (0.4 dB of S22 at ff_cold,
+0.02 dB of the NF bound), because the follower's 1/gm and the bars' sheet resistance both rise from ff_cold to ss_hot,
+so any fixed resistor trades one end against the other.
+
 ## Benches and tools
 
 **Model read the buffer between three levels.** The behavioural model first ran the buffer at the same three DC levels
