@@ -43,7 +43,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 # drawn cells: each Magic script writes its GDS from its own folder in build/mag, signoff extracts it, and the
 # fingers are folded for the whole-circuit runs
-DRAWN := core
+DRAWN := core buffer dac5 bias
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/folded/%.spice)
 
 build/gds/%.gds: layout/%.tcl layout/draw.tcl

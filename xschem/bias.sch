@@ -24,10 +24,10 @@ C {devices/lab_pin.sym} 200 -180 0 0 {name=l5 lab=vref}
 C {devices/lab_pin.sym} 200 -120 0 0 {name=l6 lab=vbg}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l7 lab=vss}
 T {about 10 kohm, no DC current: with C1 it keeps the VGA reference and wire pickup off vbg} 220 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l8 lab=vbg}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l9 lab=vss}
-T {45 x 45 um, 4 pF: 17 ohm at 2.3 GHz, so the two gate resistors see a quiet vbg} 220 110 0 0 0.2 0.2 {}
+T {four 22.4 um units, 4.08 pF: 17 ohm at 2.3 GHz, so the two gate resistors see a quiet vbg. The generator stops at 30 um, and 22.4 rather than 22.5 keeps the total at one 45 um plate's value} 220 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -150 0 0 {name=R2 W=1.41 L=13 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -180 0 0 {name=l10 lab=ibias}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l11 lab=bdrain}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 900 -180 0 0 {name=l13 lab=ibias}
 C {devices/lab_pin.sym} 900 -120 0 0 {name=l14 lab=vbuf}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l15 lab=vss}
 T {about 10 kohm, no DC current: the buffer source shares the M1 gate, filtered apart from vbg} 920 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=C2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=C2 model=cap_mim_m3_1 W=22.4 L=22.4 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 70 0 0 {name=l26 lab=vbuf}
 C {devices/lab_pin.sym} 1100 130 0 0 {name=l27 lab=vss}
 T {same as C1} 1120 110 0 0 0.2 0.2 {}
@@ -72,19 +72,6 @@ C {devices/lab_pin.sym} 2380 -250 0 0 {name=l45 lab=pdac}
 C {devices/lab_pin.sym} 2420 -280 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 2420 -250 0 0 {name=l47 lab=vdd}
 T {one unit, 10 uA to dac5_q} 2440 -240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 400 0 0 {name=Cw1 value=20f m=1}
-C {devices/lab_pin.sym} 200 370 0 0 {name=l48 lab=vbg}
-C {devices/lab_pin.sym} 200 430 0 0 {name=l49 lab=vss}
-C {devices/capa.sym} 300 400 0 0 {name=Cw2 value=20f m=1}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l50 lab=vbuf}
-C {devices/lab_pin.sym} 300 430 0 0 {name=l51 lab=vss}
-C {devices/capa.sym} 400 400 0 0 {name=Cw3 value=20f m=1}
-C {devices/lab_pin.sym} 400 370 0 0 {name=l52 lab=iunit_i}
-C {devices/lab_pin.sym} 400 430 0 0 {name=l53 lab=vss}
-C {devices/capa.sym} 500 400 0 0 {name=Cw4 value=20f m=1}
-C {devices/lab_pin.sym} 500 370 0 0 {name=l54 lab=iunit_q}
-C {devices/lab_pin.sym} 500 430 0 0 {name=l55 lab=vss}
-T {wire estimates until drawn: vbg to both VGAs, vbuf to the buffer, unit currents to the DACs} 200 450 0 0 0.2 0.2 {}
 T {VGA reference: a copy of ibias, scaled 7:6 by a pmos mirror into its own diode, so the VGA and buffer ratios are set apart} 0 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M11 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l56 lab=pref}

@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} -80 370 0 0 {name=l1 lab=iunit}
 C {devices/lab_pin.sym} -120 400 0 0 {name=l2 lab=iunit}
 C {devices/lab_pin.sym} -80 430 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} -80 400 0 0 {name=l4 lab=vss}
-T {unit diode, 1.5/1.5 um at 10 uA: matches to a few percent, and the shared gate line recovers from a code step well inside 50 ns} -60 410 0 0 0.2 0.2 {}
+T {unit diode, 1.5/1.5 um at 10 uA: matches to a few percent, and the shared gate line recovers from a code step well inside 50 ns. Drawn as the end unit of the 40-finger source row, a shorted dummy finger outside it} -60 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 200 0 0 {name=M2 W=9 L=1.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 170 0 0 {name=l5 lab=sp}
 C {devices/lab_pin.sym} -120 200 0 0 {name=l6 lab=iunit}
@@ -70,19 +70,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=3
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l17 lab=sn}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l18 lab=vss}
 T {same as C1} 620 10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 0 0 0 {name=Cw1 value=30f m=1}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l19 lab=sp}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l20 lab=vss}
-C {devices/capa.sym} 1000 0 0 0 {name=Cw2 value=30f m=1}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l21 lab=sn}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l22 lab=vss}
-T {wire estimates until drawn: sp and sn routes to the VGA} 900 50 0 0 0.2 0.2 {}
+T {sp and sn wiring comes from the extracted layout: about 95 fF each to vss, nearly all of it the MIM's own plate-to-plate term} 900 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M10 W=1.5 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l23 lab=t0}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l24 lab=iunit}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l26 lab=vss}
-T {1 unit, 10 uA} 340 410 0 0 0.2 0.2 {}
+T {1 unit, 10 uA, the source row's other end unit, also inside a shorted dummy} 340 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M11 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 220 0 0 {name=l27 lab=sp}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l28 lab=b0_n}

@@ -246,6 +246,29 @@ of -0.10 ohm at sum near 6.4 GHz at tt (-0.01 ohm after the tail fix), where the
 adds capacitance at sum. Fix: the damper's capacitor from 0.25 to 0.35 pF, which keeps at least 1.9 ohm at the five
 corners for 0.2 dB of NF at ss_hot. A 32 ohm damper resistor instead left -0.41 ohm at tt.
 
+## Drawing the DACs, the bias block and the buffer
+
+**LVS refused the wire estimates.** The first LVS of dac5 failed with "the schematic holds ideal elements: Cw1, Cw2".
+The drawn cell carries its own wiring, so each leaf's estimates leave it in the commit that adds its layout. The
+DAC's sp and sn now carry 104 to 109 fF each in the extracted netlist against 30 fF estimated, nearly all of it the 5%
+that Magic puts between a MIM's plates.
+
+**One device cell generated twice.** Bits 0 and 1 of dac5 use the same 0.5 um switch, and asking the generator twice
+for the same parameters returned the same cell, which Magic then saved again with "Magic error: writing out-of-date
+timestamp". The script now generates it once and places it twice. Note that the Makefile's check for "Error" in the
+Magic log is case sensitive and does not see this message (the core's log holds one too, for a cell saved once more
+after placing).
+
+**dac5's end dummy counted as a device.** The dummy finger beside the reference diode had its gate on the shared
+iunit strap and its source and drain on t0, so LVS found 28 nfets against 27. Netgen drops a dummy only when all its
+terminals are on one net: the gate strap now stops before the last gate, which is tied to t0.
+
+**bias: ibias left off two gates.** A via1 and via2 stack drawn on a 0.26 um box got no via2 cut, and LVS reported
+"port ibias lacks 2 nfet_01v8 gate". A via2 needs a box of at least 0.28 um; it is drawn on 0.4 um.
+
+**bias: metal 1 minimum area.** The unused lower gate contact of a single-finger L = 0.15 nfet carries 0.067 um2 of
+metal 1, under the 0.083 um2 minimum (Magic and KLayout). The pad is widened to 0.4 um.
+
 ## Block targets left open
 
 These budgets of the plan are not met by the design. Each entry gives the attempts and why the design stands as it
