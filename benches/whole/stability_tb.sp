@@ -1,4 +1,4 @@
-whole circuit on the drawn core: real part of the impedance at sum and at the output, 1 to 30 GHz
+whole circuit, every cell extracted: real part of the impedance at sum, at the follower's source and at the output, 1 to 30 GHz
 
 * board supply, bond wires to the supply pads, down-bonds to the ground pads
 Vsupply board 0 {vdd}
@@ -49,6 +49,8 @@ xdut rfin rfout ibias idac wi4 wi3 wi2 wi1 wi0 wq4 wq3 wq2 wq1 wq0 vdd vss vdd_b
 * AC test currents, zero at DC
 Isum 0 xdut.sum dc 0 ac 0
 Iout 0 rfout dc 0 ac 0
+* the back-termination hides the follower from the output port, so its source is probed too
+Isrc 0 xdut.xbuffer.src dc 0 ac 0
 
 .control
 set num_threads=1
@@ -58,6 +60,7 @@ let pairs = 2
 let sentinel = 1e30
 let sum_re = sentinel * unitvec(pairs)
 let out_re = sentinel * unitvec(pairs)
+let src_re = sentinel * unitvec(pairs)
 let sum_v = sentinel * unitvec(pairs)
 op
 setplot const
@@ -78,6 +81,10 @@ while p < pairs
   ac dec 50 1g 30g
   let const.out_re[p] = vecmin(real(v(rfout)))
   alter @iout[acmag] = 0
+  alter @isrc[acmag] = 1
+  ac dec 50 1g 30g
+  let const.src_re[p] = vecmin(real(v(xdut.xbuffer.src)))
+  alter @isrc[acmag] = 0
   setplot const
   destroy all
   let p = p + 1
@@ -85,7 +92,7 @@ end
 setplot const
 
 * both pairs must have solved, and the steering must have moved sum
-if vecmax(sum_re) > 1e29 or vecmax(out_re) > 1e29
+if vecmax(sum_re) > 1e29 or vecmax(out_re) > 1e29 or vecmax(src_re) > 1e29
   echo "stability_tb: a word pair failed to solve"
   quit 1
 end
@@ -97,8 +104,10 @@ end
 
 let sum_re_min_ohm = vecmin(sum_re)
 let out_re_min_ohm = vecmin(out_re)
+let src_re_min_ohm = vecmin(src_re)
 echo "sum_re_min_ohm = $&sum_re_min_ohm"
 echo "out_re_min_ohm = $&out_re_min_ohm"
+echo "src_re_min_ohm = $&src_re_min_ohm"
 echo "sum_move_v = $&sum_move_v"
 quit 0
 .endc
