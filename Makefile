@@ -64,7 +64,11 @@ core: setup netlists build/folded/core.spice
 	signoff run signoff/core.toml
 
 doc/core.png: build/gds/core.gds layout/picture.py
-	$(KLAYOUT_PYTHON) layout/picture.py $< $@ 800 640
+	$(KLAYOUT_PYTHON) layout/picture.py $@ 800 640 $<
+
+# the other drawn cells side by side: buffer, dac5, bias
+doc/cells.png: $(filter-out build/gds/core.gds,$(DRAWN:%=build/gds/%.gds)) layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $@ 900 400 $(filter %.gds,$^)
 
 rtl: build/rtl/phase_table.vvp
 
