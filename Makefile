@@ -17,7 +17,7 @@ RUN_CONFIGS := signoff/ramvsum.toml $(filter-out signoff/ramvsum.toml %.limits.t
 # a fresh HOME has no ~/.xschem, and xschem then exits without a netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists rtl logic flow test check states table sparams datasheet crossings blocks core layout clean
+.PHONY: all setup netlists rtl logic flow test check states table sparams datasheet crossings blocks core buffer dac5 bias layout clean
 
 all: netlists rtl
 
@@ -62,6 +62,10 @@ build/folded/%.spice: build/extracted/%.spice ramvsum/fold.py $(VENV)/.done
 
 core: setup netlists build/folded/core.spice
 	signoff run signoff/core.toml
+
+# each other drawn cell: its GDS, then its own configuration (DRC, LVS, extraction and its row)
+buffer dac5 bias: %: setup netlists build/folded/%.spice
+	signoff run signoff/$*.toml
 
 doc/core.png: build/gds/core.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $@ 800 640 $<

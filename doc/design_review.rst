@@ -450,3 +450,108 @@ The reviewer found no fault in the word-0 leak (sp minus sn is unchanged), the R
 (-45 dB at 1 pF), settling (the DAC's total current is fixed, so a code step leaves the shared node where it was),
 mismatch (common mode only), the DAC's own headroom, its current budget and the steering margin's worst case.
 
+
+Review of the output match
+--------------------------
+
+The buffer's output is matched by a back-termination of seven res_high_po bars (24.6 ohm at tt) between its DC block
+and the pad, and `states` measures S22 in a reverse run of each confirmed state (project row ``s22``, at most -10 dB).
+One reviewer who had no part in it read the specification, the plan's section on the output match and the change, and
+ran the cases below on the commit that added it (ed15c82) and on the drawn buffer. Three forms were tried before it
+(``doc/failures.md``, "Output match"): 23 ohm missed S22 at ff_cold (-9.6 dB), 26.7 ohm cost 0.50 dB of NF at ss_hot,
+and a follower matched by its own 1/gm saved 5.6 mA but cost 1.0 dB of NF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - The commit that added the match also carried the buffer's schematic without its well diode and wire estimates,
+       while the buffer was still simulated from it: the rows read an unloaded buffer (least real part at ``sum``
+       3.99 ohm at ff_cold, against 2.49 ohm on the drawn buffer).
+     - medium
+     - The next commit configures the drawn, extracted buffer in ``signoff/ramvsum.toml``.
+     - ``states`` prints ``mos_devices``; signoff no longer notes a schematic cell.
+   * - 54
+     - S22 at ff_cold has 0.4 dB of margin and the bench puts nothing at rfout: 100 fF of pad gives -10.0 dB, 200 fF
+       -9.7 dB. The bars are 20.8 ohm at ff_cold and the follower's real part 7.2 ohm.
+     - medium
+     - The DC block grows from six to nine 30 x 30 um MIMs (16.4 pF), which took S22 at ff_cold from -10.44 to
+       -10.64 dB with every cell extracted, at no NF cost. The pad is the user's; the README states the margin.
+     - Row ``s22``: -10.64 dB at ff_cold (``signoff sim signoff/ramvsum.toml states --samples 0`` with the nine-unit
+       DC block drawn).
+   * - 55
+     - With the package leads doubled (2 nH, 0.5 nH), which the plan allows 0.9 dB of NF for, NF at ss_hot is
+       16.02 dB with the bars (15.66 dB without), over the 16 dB row.
+     - medium
+     - None in the design: the benches' package is the specification's case, where NF is 15.35 dB at ss_hot. The
+       doubled package is stated as a limit of use in the README.
+     - Reviewer's ``states`` run at ss_hot with the leads doubled, outside CI.
+   * - 56
+     - The bars hide the follower from the output stability probe: 50 ohm in parallel with bars plus follower reads
+       17 to 21 ohm, and a follower source at -15 ohm would still pass.
+     - low
+     - The stability scan probes the follower's source too (row ``stability_src``).
+     - Row ``stability_src``: 5.78 ohm at ff_cold, 7.30 at tt (``signoff sim`` with the nine-unit DC block).
+   * - 57
+     - A dead buffer passes the S22 row: with the follower's gate on vss, S22 at ff_cold is -14.7 dB.
+     - low
+     - None needed: the gain row fails it (a dead follower reads -25 dB in the buffer's own row, and the whole circuit
+       falls far under -8 dB).
+     - Rows ``gain`` and ``buffer:gain``.
+
+The reviewer found the S22 measurement sound (the reverse run agrees with ngspice's ``.sp`` to the hundredth of a dB at
+ff_cold, and restores the forward source), the NF bench unchanged by the output port's 0 V source (15.256 dB at ss_hot
+with and without it), the bars' current density and power at the tt P1dB (0.08 mA/um, 0.12 mW), and the follower's
+damping with the bars.
+
+Drawn cells: parasitics that moved a row
+----------------------------------------
+
+buffer, dac5 and bias are drawn and extracted (capacitance only) and every whole-circuit row now runs on them. Against
+the same design with those three cells schematic and estimated, at the five corners (``signoff sim
+signoff/ramvsum.toml states stability --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 58
+     - The buffer's drawn wiring at ``sum`` (25 fF from snub to vss, 17 fF of it Magic's plate-to-plate term of the
+       damper's MIM; 23 fF from ``sum`` to vdd beside the drain band; 71 fF from ``sum`` to src) costs 0.22 to 0.25 dB
+       of the buffer's gain, and with the other two cells about 0.3 dB of whole-circuit gain at ss_hot (the same word
+       pairs: -5.16 to -5.47 dB). Least gain -5.73 dB at ss_hot against -8 dB.
+     - low
+     - None needed for the rows. The buffer's own row (at least -8 dB: summer pole 0.5, follower 3.5 and
+       back-termination 4 dB of the plan) reads -7.47 dB at ss_hot.
+     - Rows ``gain`` and ``buffer:gain``.
+   * - 59
+     - The same capacitance at ``sum`` lowers the damping margin there: the least real part falls from 3.99 ohm
+       (the buffer schematic with nothing loading it) to 2.37 ohm at ff_cold and 2.33 ohm at ss_hot_lowrc, still above
+       zero and above the 1.97 ohm of the first drawn core.
+     - low
+     - The damper stays as it is; the scan does not ask for more.
+     - Row ``stability_sum``.
+   * - 60
+     - NF at ss_hot rises from 15.26 to 15.35 dB with the cells drawn (the output match took 0.48 dB of it).
+     - low
+     - None: 0.65 dB under the row.
+     - Row ``nf``.
+   * - 61
+     - dac5's sp and sn carry 104 to 109 fF each against 30 fF estimated, nearly all of it Magic's plate-to-plate term
+       of the 1 pF MIMs; the bias block's vbg and vbuf carry about 200 fF each for the same reason. Neither moves a row:
+       the settling of a full-scale step is 17.3 ns at tt and 22.5 ns at ss_hot on the extracted DAC (dac5 design
+       bench), against 50 ns.
+     - low
+     - None.
+     - Row ``dac5:steer_w31`` (98.2 to 99.98%); dac5 design bench outside CI.

@@ -123,6 +123,7 @@ proc buf_buffer {} {
     set follower [lay_device sky130_fd_pr__nfet_01v8_lvt [dict create w 2.5 l 0.15 nf 150 guard 1 viagb 100 viagt 100]]
     set source [lay_device sky130_fd_pr__nfet_01v8 [dict create w 2.5 l 0.15 nf 80 guard 1 viagb 100 viagt 100]]
     set array [lay_device sky130_fd_pr__cap_mim_m3_1 [dict create w 30 l 30 nx 3 ny 2]]
+    set block_array [lay_device sky130_fd_pr__cap_mim_m3_1 [dict create w 30 l 30 nx 3 ny 3]]
     set cap30 [lay_device sky130_fd_pr__cap_mim_m3_1 [dict create w 30 l 30]]
     set cap13 [lay_device sky130_fd_pr__cap_mim_m3_1 [dict create w 13 l 13]]
     set damper [lay_device sky130_fd_pr__res_high_po_5p73 [dict create l 1.5 nx 4 guard 0]]
@@ -138,7 +139,7 @@ proc buf_buffer {} {
     set gate2_x 154.6
     set array_x 104.61
     set decap_y 40.6
-    set block_y -40.6
+    set block_y -56.4
     set right 192.0
 
     buf_place $follower XM1 $m1_x 0
@@ -184,19 +185,19 @@ proc buf_buffer {} {
     }
     lay_paint m1 [expr {$sx2 + 0.5}] -0.8 113.9 0.8
 
-    # decoupling, six 30 x 30 um, vdd on the top plates; DC block, six 30 x 30 um, block on the top plates
+    # decoupling, six 30 x 30 um, vdd on the top plates; DC block, nine 30 x 30 um, block on the top plates
     buf_mim_array $array 3 2 $array_x $decap_y -1 5.6
-    buf_mim_array $array 3 2 $array_x $block_y -1 5.2
+    buf_mim_array $block_array 3 3 $array_x $block_y -1 5.2
 
     # back-termination under the DC block: upper heads to the block bar, lower heads to out
-    set rt_y -82.5
+    set rt_y -114.1
     buf_place $termination XR20 $array_x $rt_y
     for {set bar 0} {$bar < 7} {incr bar} {
         set bx [expr {$array_x + ($bar - 3) * 6.21}]
         lay_via {via1 via2 via3} [expr {$bx - 2.5}] [expr {$rt_y + 1.0}] [expr {$bx + 2.5}] [expr {$rt_y + 2.5}]
         lay_via {via1 via2} [expr {$bx - 2.5}] [expr {$rt_y - 2.5}] [expr {$bx + 2.5}] [expr {$rt_y - 1.0}]
     }
-    lay_paint m4 [expr {$array_x - 21.5}] [expr {$rt_y + 0.9}] [expr {$array_x + 21.5}] -77.0
+    lay_paint m4 [expr {$array_x - 21.5}] [expr {$rt_y + 0.9}] [expr {$array_x + 21.5}] -108.6
     lay_paint m3 [expr {$array_x - 21.5}] [expr {$rt_y - 2.6}] $right [expr {$rt_y - 0.9}]
 
     # damper at sum: four bars turned upright, sum heads on the left, snub heads on the right into C3
@@ -239,7 +240,7 @@ proc buf_buffer {} {
     buf_label vdd m4 34.5 3.0 36.5 8.6
     buf_label vss m3 150.0 4.0 152.0 6.0
     buf_label src m3 40.0 -8.0 42.0 -6.0 0
-    buf_label block m4 [expr {$array_x - 1.0}] -76.5 [expr {$array_x + 1.0}] -75.0 0
+    buf_label block m4 [expr {$array_x - 1.0}] -108.1 [expr {$array_x + 1.0}] -106.6 0
     buf_label gate m2 159.0 2.0 160.0 3.9 0
     buf_label snub m4 10.0 [expr {$damper_y - 1.0}] 12.0 [expr {$damper_y + 1.0}] 0
 

@@ -26,8 +26,9 @@ COIL_VALUES = ("4.95n", "5.5n", "6.05n")
 SPARAMS_CORNER = "tt"
 
 # each run: its folder under build/datasheet, and the command
+DRAWN = ("core", "buffer", "dac5", "bias")
 RUNS = {
-    "core": ["signoff", "run", "signoff/core.toml"],
+    **{cell: ["signoff", "run", f"signoff/{cell}.toml"] for cell in DRAWN},
     "extracted": ["signoff", "sim", "signoff/ramvsum.toml", *WHOLE_BENCHES, "logic", "flow",
                   "--out", str(OUT / "extracted")],
     "schematic": ["signoff", "sim", "signoff/ramvsum.toml", *WHOLE_BENCHES, "--schematic", "--samples", "0",
@@ -218,14 +219,15 @@ def write(out=print):
     coil = read_values(OUT / "coil" / "spec" / "values.csv")
     import json
 
-    core_report = json.loads((ROOT / "build" / "signoff" / "core" / "report.json").read_text())
-    area = core_report["figures"]["core.area_um2"]
-    verdict = core_report["verdict"]
+    drawn_lines = []
+    for drawn in DRAWN:
+        report = json.loads((ROOT / "build" / "signoff" / drawn / "report.json").read_text())
+        drawn_lines.append(f"| {drawn} | {report['figures'][f'{drawn}.area_um2']:,.0f} um2 | {report['verdict']} |")
 
     tables = {corner: states_of(OUT / "extracted" / "spec" / "states" / corner / "command.log") for corner in CORNERS}
-    plot_states(tables, STATES_PNG, f"extracted core, five corners ({run_name.replace('`', '')})")
+    plot_states(tables, STATES_PNG, f"every cell extracted, five corners ({run_name.replace('`', '')})")
     networks = [touchstone.read(ROOT / "build" / "sparams" / SPARAMS_CORNER / f"state{k:02d}.s2p") for k in range(16)]
-    plot_sparams(networks, SPARAMS_PNG, f"{SPARAMS_CORNER}, extracted core ({run_name.replace('`', '')})")
+    plot_sparams(networks, SPARAMS_PNG, f"{SPARAMS_CORNER}, every cell extracted ({run_name.replace('`', '')})")
     _, s11, s22 = touchstone.figures(networks)
 
     coil_lines = []
@@ -258,7 +260,7 @@ def write(out=print):
         "| port | direction | function |",
         "|---|---|---|",
         "| rfin | in | RF input, through the off-chip coil from 50 ohm |",
-        "| rfout | out | RF output into 50 ohm (source follower) |",
+        "| rfout | out | RF output into 50 ohm (source follower with a back-termination) |",
         "| ibias | in | 100 uA reference current for the bias block |",
         "| idac | in | 20 uA reference current for both DACs |",
         "| sclk, cs_n, mosi | in | serial port, mode 0, 16-bit frames MSB first, sclk up to 50 MHz |",
@@ -307,16 +309,23 @@ def write(out=print):
         "|---|---|",
         *coil_lines,
         "",
-        "## Core",
+        "## Layout",
         "",
-        f"The drawn core (network, both VGAs, load and decoupling) is {area:,.0f} um2; `signoff run signoff/core.toml`",
-        f"ended with {verdict}. The buffer, the DACs and the bias block are schematic.",
+        "Every analog cell is drawn and extracted (capacitance only), and every row below runs on the extracted",
+        "cells. The core holds the network, both VGAs, the load and the decoupling. Each cell's own configuration",
+        "(`signoff run signoff/CELL.toml`: DRC, LVS, extraction and the cell's own row) ended as shown.",
+        "",
+        "| cell | area | verdict |",
+        "|---|---|---|",
+        *drawn_lines,
         "",
         "![core layout](core.png)",
         "",
+        "![buffer, dac5 and bias](cells.png)",
+        "",
         "## Specification",
         "",
-        "Each cell is the worst figure at that corner on the extracted core, then on the schematic core (no wire",
+        "Each cell is the worst figure at that corner on the extracted cells, then on the schematic cells (no wire",
         "or plate estimates), with the mismatch samples in the extracted column only. A dash is a row not judged",
         f"there. Runs: {run_name}, `signoff sim signoff/ramvsum.toml` with and without `--schematic`.",
         "",
@@ -330,7 +339,7 @@ def write(out=print):
         "",
         "![states](datasheet_states.png)",
         "",
-        "Phase error and gain of the 16 confirmed states on the extracted core at each corner, the table searched at",
+        "Phase error and gain of the 16 confirmed states with every cell extracted, at each corner, the table searched at",
         "that corner.",
         "",
         "| state | " + " | ".join(f"{corner} wi, wq" for corner in CORNERS) + " |",
@@ -346,9 +355,9 @@ def write(out=print):
         "",
         f"S21 and S11 of the 16 states at {SPARAMS_CORNER} from ngspice's `.sp` analysis of the whole circuit",
         f"(`make sparams CORNER={SPARAMS_CORNER}`), the band shaded. Worst in band: S11 {s11.value_db:.1f} dB",
-        f"(state {s11.state}), S22 {s22.value_db:.1f} dB (state {s22.state}). The source follower is not matched to",
-        "50 ohm at its output. Below the band S21 dips near 1.35 GHz in every state, at a resonance of the package",
-        "leads with the die's decoupling.",
+        f"(state {s11.state}), S22 {s22.value_db:.1f} dB (state {s22.state}). The output is matched by a 24.6 ohm",
+        "back-termination after the follower's DC block. Below the band S21 dips near 1.35 GHz in every state, at a",
+        "resonance of the package leads with the die's decoupling.",
         "",
         "## Open items",
         "",

@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 430 0 0 0 {name=l19_4 lab=src}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 1 0 {name=C15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 530 0 0 0 {name=l18_5 lab=block}
 C {devices/lab_pin.sym} 470 0 0 0 {name=l19_5 lab=src}
-T {DC block, six 30 x 30 um, 10.9 pF: -j6.3 ohm in series with the output, 0.07 dB. Bottom plates on src, where the follower's low output impedance drives their capacitance to substrate (about 0.1 pF drawn), which on the pad side would cost gain} 300 30 0 0 0.2 0.2 {}
+T {DC block, nine 30 x 30 um, 16.4 pF: -j4.2 ohm in series with the output. Six (10.9 pF) left -j7.5 ohm at 2.2 GHz at ff_cold, which set the worst S22 there; nine take about 0.2 dB off it at no NF cost. Bottom plates on src, where the follower's low output impedance drives their capacitance to substrate, which on the pad side would cost gain} 300 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C30 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 120 0 0 {name=l20_0 lab=vdd}
 C {devices/lab_pin.sym} 300 180 0 0 {name=l21_0 lab=vss}
@@ -116,4 +116,13 @@ C {sky130_fd_pr/res_high_po.sym} 660 320 0 0 {name=R26 W=5.73 L=1.75 model=res_h
 C {devices/lab_pin.sym} 660 290 0 0 {name=lbt6 lab=block}
 C {devices/lab_pin.sym} 660 350 0 0 {name=lbo6 lab=out}
 C {devices/lab_pin.sym} 640 320 0 0 {name=lbb6 lab=vss}
-T {back-termination, seven 172 ohm bars, 24.6 ohm at tt: with the follower's 1/gm of 7 to 12 ohm the output lands near 31 ohm, S22 at most -10.4 dB (ff_cold, where the follower is strongest and the bars lowest) and -17 dB at ss_hot. It costs 2.7 to 3.3 dB of gain, 0.48 dB of NF at ss_hot and no current. 23 ohm missed S22 at ff_cold (-9.6 dB), 26.7 ohm took 0.50 dB of NF at ss_hot, and a follower small enough to match by its own 1/gm (30 fingers at 2.4 mA) saved 5.6 mA but cost 1.0 dB of NF at ss_hot} 300 370 0 0 0.2 0.2 {}
+T {back-termination, seven 172 ohm bars, 24.6 ohm at tt: with the follower's 1/gm of 7 to 12 ohm the output lands near 31 ohm, S22 at most -10.6 dB (ff_cold, where the follower is strongest and the bars lowest) and -18 dB at ss_hot, with every cell extracted. It costs 2.7 to 3.3 dB of gain, 0.48 dB of NF at ss_hot and no current. 23 ohm missed S22 at ff_cold (-9.6 dB), 26.7 ohm took 0.50 dB of NF at ss_hot, and a follower small enough to match by its own 1/gm (30 fingers at 2.4 mA) saved 5.6 mA but cost 1.0 dB of NF at ss_hot} 300 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 0 1 0 {name=C16 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 570 0 0 0 {name=l18_6 lab=block}
+C {devices/lab_pin.sym} 510 0 0 0 {name=l19_6 lab=src}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 0 1 0 {name=C17 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 610 0 0 0 {name=l18_7 lab=block}
+C {devices/lab_pin.sym} 550 0 0 0 {name=l19_7 lab=src}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 0 1 0 {name=C18 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 650 0 0 0 {name=l18_8 lab=block}
+C {devices/lab_pin.sym} 590 0 0 0 {name=l19_8 lab=src}

@@ -139,7 +139,9 @@ over. Kept: seven bars of 1.75 um (24.6 ohm at tt), S22 -10.4 dB at ff_cold, -13
 NF 15.26 dB at ss_hot (0.48 dB more), least gain -5.18 dB at ss_hot, P1dB -1.5 dBm at tt (-1.9 dBm before, `make datasheet` on
 b3f1a1f), supply current unchanged. Both margins are thin (0.4 dB of S22 at ff_cold,
 0.02 dB of the NF bound), because the follower's 1/gm and the bars' sheet resistance both rise from ff_cold to ss_hot,
-so any fixed resistor trades one end against the other.
+so any fixed resistor trades one end against the other. Once every cell was drawn, the DC block grew from six to nine 30 x 30 um MIMs
+(10.9 to 16.4 pF): its -j7.5 ohm at 2.2 GHz at ff_cold set the worst point, and nine units took S22 there from -10.44
+to -10.64 dB with no NF cost.
 
 ## Benches and tools
 
@@ -268,6 +270,25 @@ terminals are on one net: the gate strap now stops before the last gate, which i
 
 **bias: metal 1 minimum area.** The unused lower gate contact of a single-finger L = 0.15 nfet carries 0.067 um2 of
 metal 1, under the 0.083 um2 minimum (Magic and KLayout). The pad is widened to 0.4 um.
+
+**Buffer: guard vias on the device sides.** With the generator's `viagl 100 viagr 100` at W = 2.5 um, L = 0.15 um,
+Magic reported 64 mcon.1, mcon.2 and met1.1 errors at the guard corners. The guard vias are now on the top and
+bottom rows only, with the sides joined through li as in the core.
+
+**Buffer: an open follower that still passed.** The first check of the buffer row cut the follower's fingers on the
+pattern "vdd sum src src", but Magic writes every other finger with drain and source swapped, so only 75 of 150 were
+detached and the half-open follower still read -7.24 dB at tt. Cutting every terminal on vdd gives -25.2 dB, and a
+dead current source -19.5 dB, so the row does fail on both.
+
+**Buffer: the schematic changed under the layout.** The back-termination's bars went from 1.5 to 1.75 um while the
+buffer was being drawn, and LVS failed with "W=40.11 L=1.75 in the schematic and W=40.11 L=1.5 in the layout". The
+termination's generator call takes `l 1.75`. The intermediate commit of the output match carried the buffer's
+schematic without its well diode and wire estimates while the buffer was still simulated from it, so its whole-circuit
+figures read an unloaded buffer (stability at `sum` 3.99 ohm at ff_cold against 2.49 ohm on the drawn buffer); the
+next commit configured the drawn buffer.
+
+**Hand reruns off by 0.035 dB.** A signoff deck rerun by hand with ngspice gave other numbers until signoff's
+`.spiceinit` (`set ngbehavior=hsa`) was copied into the run folder.
 
 ## Block targets left open
 
