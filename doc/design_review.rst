@@ -451,6 +451,58 @@ The reviewer found no fault in the word-0 leak (sp minus sn is unchanged), the R
 mismatch (common mode only), the DAC's own headroom, its current budget and the steering margin's worst case.
 
 
+Review of the four-quadrant plan
+--------------------------------
+
+One reviewer who had no part in the plan read the specification and the plan's sections on the drawn cells, the output
+match and the four-quadrant version, and worked cases by hand from the built schematics of the 90-degree version.
+Its findings are on the four-quadrant version, which is not built yet; each fix below is the plan's, and each stands
+open in ``signoff/pending`` (``ramvsum4q``) until that version's runs cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - A DC-coupled output stage on sum_p and sum_n sees their DC levels differ by up to 0.5 V with the state; a
+       source-coupled pair at 4.5 mA a side is fully steered beyond about 0.25 V, so states 8 and 38 would miss gain
+       by tens of dB, and its gm moving with the state breaks superposition.
+     - high
+     - Both inputs of the output stage AC-coupled, bias from vbuf, R C at most 10 ns.
+     - Not built: an out4q bench at word pair (31, 31) on each load and split, and ``tran`` stepping code 8 to 38.
+   * - 54
+     - Within 8 to 10 mA the output stage cannot hold NF and P1dB together: the second load adds 3.0 to 4.8 to F at
+       ss_hot, a degenerated pair with a back-termination 15.6 to 16.5 dB in all; at tt the pair compresses at -6 to
+       -12.5 dBm.
+     - high
+     - A short study at tt and ss_hot picks the form (up to 13 mA, degeneration, or the sign chosen at the network's
+       input with one load and one follower).
+     - Not built: ``.noise`` at states 8, 23, 38 and 53 with each contribution, and P1dB at those states.
+   * - 55
+     - A sign change cannot settle within 50 ns: the gate MIM and the switch raise the DAC's time constant 1.5 times,
+       a gate held at 0 V shares its charge with sp, and a glitch on a combinational sign bit empties a gate.
+     - high
+     - A DAC variant with less output capacitance or stiffer loads; registered sign bits or a dead time longer than any
+       code skew.
+     - Not built: a dac5, sign_sel and vga3 transient at ss_hot stepping codes 14 to 16, 8 to 38 and 31 to 32.
+   * - 56
+     - CI would run 27 to 35 minutes with the four-quadrant version's 60-state searches and transients.
+     - medium
+     - Time one ``states`` and one ``tran`` at ss_hot first; run the configurations side by side.
+     - ``.ci/run`` prints each configuration's wall time (the configurations run side by side since the cells were
+       drawn).
+   * - 57
+     - The follower on sum_p with its current source driven from sum_n needs the source to swing about five times the
+       load current, so the third quadrant compresses about 10 dB before the first.
+     - medium
+     - The four-quadrant P1dB row takes the worst of the quadrants' middle states, so the study judges this form there.
+     - Not built: the p1db bench at states 8, 23, 38 and 53 at tt.
+
 Review of the output match
 --------------------------
 
@@ -470,14 +522,14 @@ and a follower matched by its own 1/gm saved 5.6 mA but cost 1.0 dB of NF.
      - Severity
      - Fix
      - Covered by
-   * - 53
+   * - 58
      - The commit that added the match also carried the buffer's schematic without its well diode and wire estimates,
        while the buffer was still simulated from it: the rows read an unloaded buffer (least real part at ``sum``
        3.99 ohm at ff_cold, against 2.49 ohm on the drawn buffer).
      - medium
      - The next commit configures the drawn, extracted buffer in ``signoff/ramvsum.toml``.
      - ``states`` prints ``mos_devices``; signoff no longer notes a schematic cell.
-   * - 54
+   * - 59
      - S22 at ff_cold has 0.4 dB of margin and the bench puts nothing at rfout: 100 fF of pad gives -10.0 dB, 200 fF
        -9.7 dB. The bars are 20.8 ohm at ff_cold and the follower's real part 7.2 ohm.
      - medium
@@ -485,20 +537,20 @@ and a follower matched by its own 1/gm saved 5.6 mA but cost 1.0 dB of NF.
        -10.64 dB with every cell extracted, at no NF cost. The pad is the user's; the README states the margin.
      - Row ``s22``: -10.64 dB at ff_cold (``signoff sim signoff/ramvsum.toml states --samples 0`` with the nine-unit
        DC block drawn).
-   * - 55
+   * - 60
      - With the package leads doubled (2 nH, 0.5 nH), which the plan allows 0.9 dB of NF for, NF at ss_hot is
        16.02 dB with the bars (15.66 dB without), over the 16 dB row.
      - medium
      - None in the design: the benches' package is the specification's case, where NF is 15.35 dB at ss_hot. The
        doubled package is stated as a limit of use in the README.
      - Reviewer's ``states`` run at ss_hot with the leads doubled, outside CI.
-   * - 56
+   * - 61
      - The bars hide the follower from the output stability probe: 50 ohm in parallel with bars plus follower reads
        17 to 21 ohm, and a follower source at -15 ohm would still pass.
      - low
      - The stability scan probes the follower's source too (row ``stability_src``).
      - Row ``stability_src``: 5.78 ohm at ff_cold, 7.30 at tt (``signoff sim`` with the nine-unit DC block).
-   * - 57
+   * - 62
      - A dead buffer passes the S22 row: with the follower's gate on vss, S22 at ff_cold is -14.7 dB.
      - low
      - None needed: the gain row fails it (a dead follower reads -25 dB in the buffer's own row, and the whole circuit
@@ -526,7 +578,7 @@ signoff/ramvsum.toml states stability --samples 0``):
      - Severity
      - Fix
      - Covered by
-   * - 58
+   * - 63
      - The buffer's drawn wiring at ``sum`` (25 fF from snub to vss, 17 fF of it Magic's plate-to-plate term of the
        damper's MIM; 23 fF from ``sum`` to vdd beside the drain band; 71 fF from ``sum`` to src) costs 0.22 to 0.25 dB
        of the buffer's gain, and with the other two cells about 0.3 dB of whole-circuit gain at ss_hot (the same word
@@ -535,19 +587,19 @@ signoff/ramvsum.toml states stability --samples 0``):
      - None needed for the rows. The buffer's own row (at least -8 dB: summer pole 0.5, follower 3.5 and
        back-termination 4 dB of the plan) reads -7.47 dB at ss_hot.
      - Rows ``gain`` and ``buffer:gain``.
-   * - 59
+   * - 64
      - The same capacitance at ``sum`` lowers the damping margin there: the least real part falls from 3.99 ohm
        (the buffer schematic with nothing loading it) to 2.37 ohm at ff_cold and 2.33 ohm at ss_hot_lowrc, still above
        zero and above the 1.97 ohm of the first drawn core.
      - low
      - The damper stays as it is; the scan does not ask for more.
      - Row ``stability_sum``.
-   * - 60
+   * - 65
      - NF at ss_hot rises from 15.26 to 15.35 dB with the cells drawn (the output match took 0.48 dB of it).
      - low
      - None: 0.65 dB under the row.
      - Row ``nf``.
-   * - 61
+   * - 66
      - dac5's sp and sn carry 104 to 109 fF each against 30 fF estimated, nearly all of it Magic's plate-to-plate term
        of the 1 pF MIMs; the bias block's vbg and vbuf carry about 200 fF each for the same reason. Neither moves a row:
        the settling of a full-scale step is 17.3 ns at tt and 22.5 ns at ss_hot on the extracted DAC (dac5 design

@@ -3,7 +3,8 @@
 ramvsum is a 2.3 GHz active vector-sum phase shifter for one element of a phased-array receiver, on SKY130 at 1.8 V.
 A 4-bit phase code selects one of 16 states from 0 to 90 degrees in steps of 6 degrees, at nearly constant gain.
 The input is split by an RC-CR network into two vectors exactly 90 degrees apart (I lagging, Q leading). Each drives a
-current-steering VGA, both VGAs sum their currents into one load, and a source follower drives 50 ohm. Two 5-bit DACs
+current-steering VGA, both VGAs sum their currents into one load, and a source follower drives 50 ohm through a
+back-termination that matches it. Two 5-bit DACs
 set how much of each VGA's current reaches the load, and a table of 16 DAC word pairs, written over a serial port,
 maps the phase code to the words.
 
@@ -38,50 +39,64 @@ board ground:
 The split matters for the phase span. The RF input current must return to board ground, and when it did so through
 the core's vss its down-bond moved the whole die under `sum` against board ground. That added one vector to every
 state and closed the span from I to Q to 86.5 to 87.5 degrees. The dumped current shares no pad with the load for the
-same reason. With the pads as above the span is 89.9 to 90.4 degrees and the whole circuit's output at word pair
-(0, 0) is 37.0 to 38.2 dB under each VGA's full scale on the extracted core (CI run below). `doc/failures.md` has the runs that found it.
+same reason. With the pads as above the span is 89.9 to 90.5 degrees and the whole circuit's output at word pair
+(0, 0) is 36.9 to 38.0 dB under each VGA's full scale with every cell extracted (results below). `doc/failures.md` has
+the runs that found it.
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, holds every row at every corner on the extracted core beside the schematic core,
-with the ports, pads, coil, plots of the states and the S-parameters; `make datasheet` writes it from fresh runs
-(about 12 minutes on 8 cores), and it names the commit they ran on. The table below is the earlier comparison of the
-schematic with estimated wire loads against the first extracted core.
+Every analog cell is drawn and extracted, and every whole-circuit row runs on the extracted cells. The datasheet,
+`doc/datasheet.md`, holds every row at every corner on the extracted cells beside the schematic cells, with the ports,
+pads, coil and the plots of the states and the S-parameters; `make datasheet` writes it from fresh runs (about 12
+minutes on 8 cores), and it names the commit they ran on.
 
-Each cell gives the schematic figure, then the figure on the drawn and extracted core. The schematic column is the
-CI run (`.ci/run`, 232 s) on a clean clone of commit 5706660, with estimated wire and plate loads in the core's leaves
-and a 5.0 nH coil. The extracted column is the CI run (276 s) on a clean clone of commit 67acdb7: the core from
-`layout/core.tcl`, extracted by signoff (capacitance only) with its fingers folded, the buffer, DACs and bias as
-schematics, a 5.5 nH coil and the damper below. Both are `signoff run signoff/ramvsum.toml` with the package leads of
-the table above; the table is searched again at each corner and each mismatch sample.
+Each cell below gives the figure with only the core drawn, then with every cell drawn. The first is the `make
+datasheet` run on b3f1a1f: the extracted core, the buffer, DACs and bias as schematics with estimated wire loads, and
+the follower not yet matched at its output (its S22 is from `make sparams` on f4c9ee4). The second is the `make
+datasheet` run on 0586c39: every cell extracted and folded, and the output matched by the back-termination. Both are
+`signoff sim signoff/ramvsum.toml` with the package leads above; the table is searched again at each corner and each
+mismatch sample.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_lowrc |
 |---|---|---|---|---|---|---|
-| RMS phase error | <= 3 deg (1.5 stretch) | 0.76 / 0.76 | 1.05 / 0.85 | 0.80 / 0.82 | 0.78 / 0.86 | 0.65 / 0.57 |
-| RMS phase error, worst of 10 mismatch samples | <= 3 deg (1.5 stretch) | 0.87 / 0.90 | 1.23 / 1.36 | 1.23 / 1.05 | 0.97 / 0.99 | 0.81 / 0.75 |
-| RMS amplitude error | <= 0.5 dB (0.2 stretch) | 0.117 / 0.149 | 0.140 / 0.149 | 0.158 / 0.108 | 0.147 / 0.133 | 0.096 / 0.089 |
-| gain, least state | >= -8 dB | -0.18 / -0.11 | +0.05 / -0.55 | -1.88 / -1.75 | +0.56 / +0.92 | -1.94 / -1.40 |
-| S11, 2.2 to 2.4 GHz, worst state | <= -8 dB | -15.9 / -20.8 | -15.6 / -21.8 | -14.5 / -19.6 | -17.2 / -22.8 | -16.3 / -20.6 |
-| NF at state 8 | <= 16 dB | 13.05 / 12.90 | 12.14 / 12.30 | 14.87 / 14.75 | 11.53 / 11.29 | 14.72 / 14.32 |
-| main function at every corner (transient, below) | <= 3 deg | 0.77 / 0.76 | 1.06 / 0.86 | 0.80 / 0.82 | 0.79 / 0.86 | 0.63 / 0.58 |
-| I-Q span at the summer (project row) | >= 89 deg | 90.21 / 90.13 | 90.28 / 90.39 | 90.31 / 90.43 | 90.16 / 89.93 | 90.25 / 90.11 |
-| word-0 isolation, the lesser VGA (project row) | >= 33 dB | 38.5 / 38.2 | 37.7 / 37.3 | 37.8 / 37.4 | 37.7 / 38.0 | 36.5 / 37.0 |
-| least real part at the output, 1 to 30 GHz (project row) | >= 0 ohm | - / 6.57 | - / 6.09 | - / 6.44 | - / 5.32 | - / 6.06 |
-| least real part at sum, 1 to 30 GHz (project row) | >= 0 ohm | - / 2.50 | - / 3.26 | - / 3.16 | - / 2.28 | - / 1.97 |
-| core alone: S11 through the coil, both steering ends (`signoff/core.toml`) | <= -8 dB | - / -20.7 | - / -21.9 | - / -19.6 | - / -22.5 | - / -20.5 |
+| RMS phase error | <= 3 deg (1.5 stretch) | 0.65 / 0.66 | 0.90 / 1.08 | 0.95 / 0.72 | 0.57 / 0.63 | 0.61 / 0.66 |
+| RMS phase error, worst of 10 mismatch samples | <= 3 deg (1.5 stretch) | 0.91 / 0.92 | 1.26 / 1.17 | 1.04 / 1.04 | 1.11 / 1.01 | 0.64 / 0.74 |
+| RMS amplitude error | <= 0.5 dB (0.2 stretch) | 0.15 / 0.10 | 0.15 / 0.11 | 0.14 / 0.12 | 0.21 / 0.08 | 0.08 / 0.07 |
+| gain, least state | >= -8 dB | -0.51 / -3.58 | -0.74 / -4.18 | -1.93 / -5.73 | +1.10 / -2.28 | -1.49 / -4.27 |
+| S11, 2.2 to 2.4 GHz, worst state | <= -8 dB | -20.8 / -20.8 | -21.8 / -21.7 | -19.6 / -19.6 | -22.8 / -22.7 | -20.6 / -20.6 |
+| NF at state 8 | <= 16 dB | 13.2 / 13.5 | 12.4 / 12.8 | 14.8 / 15.4 | 11.2 / 11.7 | 14.4 / 14.7 |
+| main function at every corner (transient) | <= 3 deg | 0.66 / 0.69 | 0.90 / 1.08 | 0.93 / 0.87 | 0.56 / 0.71 | 0.61 / 0.66 |
+| S22, 2.2 to 2.4 GHz, worst state (project row) | <= -10 dB | -3.1 / -13.9 | -2.9 / -15.3 | -3.8 / -18.0 | -2.4 / -10.6 | -3.7 / -13.1 |
+| I-Q span at the summer (project row) | >= 89 deg | 90.16 / 90.14 | 90.42 / 90.41 | 90.46 / 90.45 | 89.97 / 89.92 | 90.13 / 90.10 |
+| word-0 isolation, the lesser VGA (project row) | >= 33 dB | 38.07 / 38.03 | 37.13 / 37.07 | 37.22 / 37.18 | 37.87 / 37.84 | 36.93 / 36.92 |
+| least real part at the output, 1 to 30 GHz (project row) | >= 0 ohm | 6.62 / 19.23 | 6.12 / 20.01 | 6.40 / 20.55 | 5.32 / 17.40 | 6.09 / 18.07 |
+| least real part at the follower's source (project row) | >= 0 ohm | - / 7.30 | - / 7.07 | - / 7.67 | - / 5.78 | - / 7.14 |
+| least real part at sum, 1 to 30 GHz (project row) | >= 0 ohm | 2.61 / 2.86 | 3.36 / 3.77 | 3.30 / 3.64 | 2.33 / 2.37 | 2.04 / 2.33 |
 
-At tt alone: input P1dB at state 8 -2.30 / -2.51 dBm (limit -8 dBm); supply power 44.7 / 45.3 mW at word pair (0, 0),
-the largest of (0, 0), (16, 16) and (31, 31) (limit 50 mW); the main function at typical 0.77 / 0.76 deg (limit 3 deg).
-The behavioural model agrees with the extracted core to 0.15 deg at tt (limit 1.5 deg, `make datasheet` on b3f1a1f;
-the model was built after the schematic run).
-NF keeps its 1 dB design margin at every corner on
-the extracted core (worst 14.75 dB at ss_hot). The two stability rows were added with the drawn core, so the schematic
-run has no figure for them. signoff labels every row "met on the schematic" because the buffer, DACs and bias have no
-layout; the core in those runs is the extracted one (`states` prints `core_wiring_ff`, 7,933 fF, where the schematic
-core gives 0).
+At tt alone: input P1dB at state 8 -1.9 / -1.6 dBm (limit -8 dBm); supply power 44.2 / 44.0 mW (limit 50 mW); the
+main function at typical 0.66 / 0.69 deg (limit 3 deg); the behavioural model agrees with the transistors to
+0.15 / 0.15 deg (limit 1.5 deg). The logic rows are unchanged: 0 bench failures, 0 unknown bits after reset, setup
+slack 1.32 ns, hold slack 0.18 ns, no routing or DRC violations.
 
-The folded netlist that CI simulates gave 0.2 dB more NF and 0.2 dB less gain than Magic's one-device-per-finger
-netlist in a `states` run at tt (14 s against 92 s). The extraction has no wire resistance.
+The drawn cells' own rows, in the same run on 0586c39:
+
+| configuration | row | limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_lowrc |
+|---|---|---|---|---|---|---|---|
+| `signoff/core.toml` | S11 through the coil, both steering ends | <= -8 dB | -20.7 | -21.9 | -19.6 | -22.5 | -20.5 |
+| `signoff/buffer.toml` | gain from 57 ohm into 50 ohm | >= -8 dB | -6.78 | -7.09 | -7.47 | -6.30 | -6.34 |
+| `signoff/dac5.toml` | word 31's share of the VGA current | >= 90 % | 99.7 | 100.0 | 99.7 | 99.7 | 98.2 |
+| `signoff/bias.toml` | unit current against idac / 2 | <= 10 % | 3.1 | 5.9 | 3.8 | 2.7 | 3.8 |
+
+### The output match
+
+The follower's output impedance is its 1/gm, 7 to 12 ohm over the corners, which left S22 near -3 dB. Seven
+res_high_po bars (24.6 ohm at tt) after the DC block bring the output near 31 ohm. This costs about 3 dB of gain and
+0.5 dB of NF at ss_hot, and no current. The two corners pull against each other: at ff_cold the follower is strongest
+and the bars lowest, which sets S22 (-10.6 dB, 0.6 dB of margin), and at ss_hot both are highest, which sets the NF
+cost. A follower small enough to match by its own 1/gm saved 5.6 mA but cost 1.0 dB of NF at ss_hot; `doc/failures.md`
+has the attempts. Two limits of use follow. A pad or ESD load at rfout eats into the S22 margin at ff_cold (100 fF cost
+about 0.4 dB in the review's run, `doc/design_review.rst` row 59). With package leads twice those of the benches (2 nH and 0.5 nH), NF at ss_hot reaches 16.0 dB, on
+the row's limit.
 
 ## Layout
 
@@ -108,10 +123,51 @@ The input is matched by the off-chip coil and a drawn 8.5 um MIM from rfin to vs
 the band and both steering ends is -19.6 dB at 5.5 nH, -15.2 dB at 4.95 nH and -18.0 dB at 6.05 nH, the worst of
 the five corners each time.
 
+### Buffer, DACs and bias
+
+![buffer, dac5 and bias](doc/cells.png)
+
+The other three cells are drawn too, each by one short Magic script (`layout/buffer.tcl`, `layout/dac5.tcl`,
+`layout/bias.tcl`; left to right above, drawn by `make doc/cells.png`). All four scripts source `layout/draw.tcl`, which
+holds the shared drawing procedures (box, paint, stacked via, kit device from its generator). Each cell has its own
+configuration of kind analog, which includes its locked limits, checks DRC (Magic and KLayout), LVS and extraction,
+and holds one row on the cell alone, loaded by its real neighbour:
+
+| cell | area | its own row | limit | where it comes from |
+|---|---|---|---|---|
+| core | 118,970 um2 | S11 through the input coil, both steering ends | <= -8 dB | the specification's S11 row |
+| buffer | 36,375 um2 | gain from a 57 ohm source at sum's DC level into 50 ohm, 2.3 GHz | >= -8 dB | summer pole 0.5 dB, follower 3.5 dB and back-termination 4 dB of the plan |
+| dac5 | 7,201 um2 | share of a VGA's current that word 31 steers to its output | >= 90 % | the DAC's one-end target |
+| bias | 7,766 um2 | each unit current against idac / 2, into a DAC's reference diode | <= 10 % | set here: the plan gives the mirror no tolerance |
+
+`make core`, `make buffer`, `make dac5` and `make bias` each draw one cell, extract it and run its configuration;
+`make layout` draws and extracts all four. The figures of each row are in the results below.
+
+What each cell's drawing does for matching and for RF:
+
+- buffer: the 150-finger follower sits in its own p-well over a deep n-well, both tied to its source as the schematic
+  has them, with the 80-finger current source beside it on one row. Both have wide straps: src is one metal 3
+  plate into the DC block's bottom plates, and vdd one metal 4 plate into the decoupling's top plates. The decoupling
+  (six 30 um MIMs) sits over the row and the DC block (nine) under it, with the back-termination's seven bars under
+  that, next to the output. `sum` enters on a short metal 3 bar over the damper's heads.
+- dac5: the 40 unit sources (1.5/1.5 um) are one row of fingers on one gate strap, with the 4, 8 and 16 weights
+  symmetric about the centre, the six always-on units and the 2 weight next to it, and the reference diode and the
+  1 weight at the two ends, each beside a shorted dummy. The two load resistors sit side by side in the middle of
+  the eight-bar array, between the common-mode resistors.
+- bias: each reference diode sits beside the devices that copy it: M6 and M7 in one row (M7 M6 M6 M7), M8 with M9
+  and M10 in one pmos row (M9 M8 M8 M10) in one n-well, M1 beside M11 in the same orientation, and M12 interleaved
+  with M13. The two 45 um decoupling capacitors are each four 22.4 um units.
+
+The three cells' wire estimates and the buffer's hand-written well diode left their schematics with the layouts, and
+each extracted netlist is folded back to one device a transistor (`ramvsum/fold.py`) for the whole-circuit runs, as
+the core's is. What the drawn wiring moved is in `doc/design_review.rst` (rows 63 to 66): about 0.3 dB of gain at
+ss_hot, 0.1 dB of NF, and the damping margin at `sum`.
+
 The block benches (`benches/blocks/`: frontend, output, dac5, bias) instantiate the core's leaves, so they stay
 design benches on the schematic leaves, now without wire estimates, outside CI: `make blocks CORNER=...` runs them
-from `benches/blocks/blocks.toml`. The output bench's stability scan is repeated on the whole circuit with the
-extracted core by `benches/whole/stability_tb.sp`, which CI runs.
+from `benches/blocks/blocks.toml`. The output bench's stability scan is repeated on the whole circuit with every
+cell extracted by `benches/whole/stability_tb.sp`, which CI runs. It probes `sum`, the output and the follower's
+source, because the back-termination hides the follower from the output port.
 
 The crossings beyond the locked corners (ff at 85 C and 1.71 V with low and with high passives, ss at -40 C and 1.71 V
 with low passives) were run once with `make crossings` and are recorded in `doc/crossings.md`. Every `states` row holds
@@ -134,6 +190,8 @@ make states CORNER=ss TEMP=-40         # the 16 states at one corner: table sear
 make table CORNER=ss TEMP=-40          # the table searched on the behavioural model, confirmed, into build/table/
 make sparams CORNER=ff                 # S-parameters of the 16 states, 1 to 4 GHz, into build/sparams/
 make core                              # draw the core, extract it, then signoff run signoff/core.toml
+make buffer                            # the same for the buffer (and make dac5, make bias)
+make layout                            # draw and extract every cell
 make blocks CORNER=ss_hot              # block design benches on the schematic leaves, at one corner
 make crossings                         # block benches, states and stability at the crossings, into doc/crossings.md
 make logic                             # the phase table's self-checking bench and reset test in Icarus
@@ -141,6 +199,11 @@ make flow                              # the phase table through the stock OpenR
 make datasheet                         # doc/datasheet.md and its plots from fresh sign-off runs
 make check                             # tests, the core's matching check, then signoff run on every configuration
 ```
+
+`make check`, which CI runs, starts `signoff run` on every configuration side by side, the IP's first, because the
+drawn cells' runs are short and use the cores that the IP's benches leave idle. It prints each log whole once all have
+ended, with each configuration's wall time; the clean-clone CI run of 1722d76 took 662 s, of which `ramvsum.toml` 618 s,
+`core.toml` 45 s and the other three 7 to 11 s each.
 
 `make setup` builds the local Python environment (numpy, scikit-rf, matplotlib, pytest from PyPI) and `make netlists`
 the leaf netlists from `xschem/`. `make states` runs `signoff sim signoff/ramvsum.toml states` at one corner, which
@@ -166,10 +229,18 @@ frame, in the order that `tran` sends them).
 the I word 0 to 31 with Q at word 0 and the reverse, predicts every pair as S21(wi, 0) + S21(0, wq) - S21(0, 0), and
 picks for each state the pair and common amplitude that minimise the phase and amplitude errors. Because both VGAs'
 output conductance loads `sum` in the real state, each pick is refined on the whole circuit over its 3 x 3
-neighbourhood, and the 16 pairs are then confirmed (.ac at 2.3 GHz, S11 from 2.2 to 2.4 GHz, .noise at state 8). The
-bench prints each state's gain, phase, error and prediction, the worst state, the I-Q span, each VGA's word-0
-isolation, and `mid_offset_deg`, state 8 against the superposition of its own pair's two single-VGA sweeps (a shared
-pad whose current moves with the state turns it).
+neighbourhood, and the 16 pairs are then confirmed (.ac at 2.3 GHz, S11 and S22 from 2.2 to 2.4 GHz, .noise at
+state 8). S22 comes from a second .ac of each confirmed pair with the output port's source driven and the input
+port's source idle, both ports still 50 ohm. The bench prints each state's gain, phase, error and prediction, the
+worst state, the I-Q span, each VGA's word-0 isolation, and `mid_offset_deg`, state 8 against the superposition of its
+own pair's two single-VGA sweeps (a shared pad whose current moves with the state turns it).
+
+At each nominal corner the bench also searches a table on the behavioural model (below) and confirms its 16 pairs on
+the same circuit. The rows judge whichever of the two confirmed tables scores lower on the search's own cost (squared
+RMS phase error plus six times the RMS amplitude error, squared), and the bench prints which one it kept (`table
+judged at ...`). The model's table, searched over every pair, often wins, because the whole-circuit search only moves
+one word either side of its superposition pick. At ff_cold that took the RMS amplitude error from 0.206 dB (over the
+0.2 dB stretch row) to 0.083 dB. A mismatch sample has no model, so its table is always the whole-circuit search's.
 
 ## The behavioural model
 
@@ -235,8 +306,11 @@ From `make sparams CORNER=...` at each locked corner on f4c9ee4 (the table searc
 | ff_cold | +0.92 to +1.47 dB | +0.63 to +1.72 dB | 88.5 deg | -22.8 dB | -2.4 dB |
 | ss_hot_lowrc | -1.40 to -1.07 dB | -1.79 to -0.60 dB | 90.0 deg | -20.6 dB | -3.7 dB |
 
-The `.sp` figures at 2.3 GHz agree with the `.ac` figures of `states` (S21 of each state, worst S11). The output is
-the source follower's, about 3 dB of return loss; the specification sets no output match.
+The `.sp` figures at 2.3 GHz agree with the `.ac` figures of `states` (S21 of each state, worst S11). That table is
+from before the output match, with only the core drawn: the output was the bare follower, about 3 dB of return loss.
+With the back-termination and every cell drawn, S21 is about 3 dB lower and S22 is the project row above (-10.6 dB at
+ff_cold to -18.0 dB at ss_hot, `states`); `make datasheet` on 0586c39 runs `make sparams` at tt, and its datasheet
+gives the band's S11 and S22 there.
 
 ## The transient bench
 
