@@ -84,16 +84,17 @@ def run_bench(bench, rtl, work, benches):
     return values, result.stdout
 
 
-def run(rtl=RTL, work=None, benches=BENCHES):
-    """The figures of both benches on one module, as a dict; raises LogicError on any failed step."""
-    work = Path(work) if work is not None else Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
+def run(rtl=RTL, work=None, benches=BENCHES, bench_list=None, folder="build/logic"):
+    """The figures of every bench on one module, as a dict; raises LogicError on any failed step."""
+    bench_list = BENCH_LIST if bench_list is None else bench_list
+    work = Path(work) if work is not None else Path(os.environ.get("SIGNOFF_DIR", folder))
     work.mkdir(parents=True, exist_ok=True)
     rtl = Path(rtl).resolve()
     benches = Path(benches).resolve()
     if not rtl.is_file():
         raise LogicError(f"no module {rtl}")
     figures = {}
-    for bench in BENCH_LIST:
+    for bench in bench_list:
         values, _ = run_bench(bench, rtl, work, benches)
         figures.update(values)
     return figures
