@@ -366,6 +366,48 @@ slip nearest to the first supply fault, leaves word-0 isolation at 35.5 dB at tt
 patched copy of b67d1c1: the dump decoupling then joins the load's, so it is caught at one corner only and is not
 planted.
 
+## The four-quadrant version
+
+`ramvsum4q` is the same receiver element over the whole circle: 60 states of 6 degrees from 0 to 354 degrees (state
+k = 6k degrees), selected by a 6-bit code through a 64-entry table. Each VGA's steered current goes to one of two
+summing loads, chosen by a sign bit, and the output stage takes their difference, so a VGA routed to the second load
+adds its vector reversed. It is being built beside the 90-degree version, which stays as it is and shares its network,
+DACs and bias. `signoff/ramvsum4q.toml` holds its locked rows; so far only its logic is built, and every other row,
+cell and fault stands in `signoff/pending` (the run ends SIGNOFF OPEN).
+
+```
+ rfin -> quad_rc -> outi -> vga3_i --+-- sign_i --> sum_p --+
+                 -> outq -> vga3_q --+-- sign_q --> sum_n --+--> out4q (sum_p - sum_n) --> rfout (50 ohm)
+                          the rest of each VGA's current --> dump (vdd_dump)
+   phase_table4q: code[5:0] -> sign_i, wi[4:0], sign_q, wq[4:0]
+```
+
+The table, `rtl/phase_table4q.sv`, works as the 90-degree one with 24-bit frames:
+
+| bits | field |
+|---|---|
+| [23] | 1 read, 0 write |
+| [22:17] | address |
+| [16:12] | 0 |
+| [11] | sign_i |
+| [10:6] | wi |
+| [5] | sign_q |
+| [4:0] | wq |
+
+A write commits on the 24th rising sclk edge, a read returns the entry on miso in the last twelve bits, and reset
+clears every entry (muted). Its self-checking bench and reset test (`benches/logic/phase_table4q_tb.sv`,
+`reset4q_tb.sv`, run by `python -m ramvsum.logic4q` as the `logic` bench of `ramvsum4q.toml`) give 0 failures over
+320,050 comparisons and 0 unknown bits; a table that stays at zero gives 331,486 failures and one with unreset outputs
+3,072 unknown bits (`tests/test_logic4q.py`). Its sign bits can pulse between codes (see `doc/failures.md`), which the
+sign-select stage must ride through.
+
+The sign-select stage was chosen by a study at tt and ss_hot on schematic leaves (`benches/study/form1_run.sh CORNER`
+and `form2_run.sh CORNER`, results in `doc/failures.md`, "Sign-select study"). Two summing loads with an AC-coupled
+source-coupled output stage (form 1) hold P1dB (-7.63 dBm at tt, worst of states 8, 23, 38 and 53), power (47.5 mW)
+and S11, and miss NF (16.24 dB at tt, 17.72 dB at ss_hot, state 8) and the 1 dB balance of the two paths (+1.58 dB).
+The sign chosen at the network's input (form 2) misses P1dB by 3 to 5 dB and power. Form 1 is the one to build; its
+NF is the open problem, and its output stage's tail noise is the largest term.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -383,3 +425,4 @@ planted.
 | `signoff/` | the core's and the IP's configurations, their locked limits and the pending list |
 | `crossings/` | the configuration that adds the crossings to it, kept out of CI |
 | `tests/` | tests of the measurement code; `tests/cases/` holds the decks they run, `tests/faults/` the planted faults |
+| `benches/study/` | the four-quadrant sign-select study's decks and run scripts, outside CI |

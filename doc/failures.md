@@ -290,6 +290,56 @@ next commit configured the drawn buffer.
 **Hand reruns off by 0.035 dB.** A signoff deck rerun by hand with ngspice gave other numbers until signoff's
 `.spiceinit` (`set ngbehavior=hsa`) was copied into the run folder.
 
+## The four-quadrant version
+
+**Sign-select study: neither form holds NF and P1dB together.** Both forms were run at tt and ss_hot on schematic
+leaves with the whole circuit's package, ports and references, at states 8, 23, 38 and 53 (each quadrant's middle,
+the 90-degree state 8 pair routed per quadrant). `benches/study/form1_run.sh CORNER` and `form2_run.sh CORNER` run them.
+
+| figure | form 1, tt | form 1, ss_hot | form 2, tt | form 2, ss_hot |
+|---|---|---|---|---|
+| NF, states 8 / 23 / 38 / 53 (dB) | 16.24 / 14.62 / 15.26 / 13.65 | 17.72 / 15.62 / 16.63 / 14.12 | 13.52 / 13.46 / 14.69 / 14.49 | 15.55 / 14.99 / 16.16 / 17.15 |
+| input P1dB, worst state (dBm) | -7.63 (state 23) | about -8.3 (state 23, interpolated) | -12.58 (state 53) | -13.15 (state 53) |
+| gain, least state (dB) | -1.98 | -2.45 | -2.04 | -4.73 |
+| S11, worst (dB) | -19.7 | -18.7 | -17.5 | -20.9 |
+| Hn against Hp, or flip errors | +1.58 dB, 2.2 deg | +1.73 dB, 3.5 deg | I -11.3 deg, Q 0.0 deg | I -14.8 deg, Q -6.7 deg |
+| supply | 47.5 mW (out4q 13.3 mA) | 43.7 mW | 44.0 mW plus 4.3 mA | about 4.1 mA more |
+
+Form 1 is two summing loads (vga3 with a third steering device, a second load without decoupling) and out4q: both
+inputs AC-coupled (1.05 pF, 8.8 kohm, 9.7 ns) to a source-coupled pair at 2.3 mA a side, one drain into the
+90-degree follower with its DC block and back-termination. Its tail is the largest noise term (22% of the output
+noise at state 8), because only one drain is used and half of the tail's noise reaches the output; out4q is 22.8 of
+F - 1 = 41.1 at tt. |Hn/Hp| misses the 1 dB budget because the tail node's capacitance gives the single-ended output a
+common-mode gain; raising the pair's common mode so the tail stays saturated took it from +2.27 to +1.58 dB at tt.
+Form 2 chooses the sign at the network's input: a degenerated common-source stage into a single-device phase splitter
+and eight switches that feed each branch +x or -x, the other polarity into a dummy of that branch, with the 90-degree
+core and buffer. Its P1dB is 3 to 5 dB short because each splitter output must swing 0.2 to 0.25 V peak into a whole
+network's load at -8 dBm, which 1.8 V does not give the splitter (6 mA reached only -10.2 dBm), and its extra current
+takes the supply over 50 mW. Form 1 is kept: it holds P1dB, power and S11 and misses NF (by 0.24 dB at tt, 1.72 dB at
+ss_hot) and the |Hn/Hp| budget. The next steps for it are a quieter tail (longer L at the same current) or the
+follower driven from both drains so that the tail's noise cancels. The sign-change settling was not run for either
+form. Failures met in the study:
+
+- Form 1's first wire estimates summed each extracted capacitor of the 90-degree core at both of its terminals, so
+  the MIMs' series top-to-bottom share (161 fF from rfin, 149 fF from each network output) became load to ground:
+  S11 -6.5 dB, gain -5.6 dB and NF 19.2 dB at tt. Only the capacitance to the rails is shunt load now.
+- Form 1's pair common mode at 1.07 V left its tail in triode (0.23 V at tt, 0.17 V at ss_hot) and |Hn/Hp| at +4.4 dB
+  at ss_hot. The common mode is near 1.3 V now.
+- Form 1's bench kept the bits' supply level in a plot that `destroy all` removed, so every later state's bit
+  `alter` failed with "RHS invalid" and ngspice ran on with the first state's bits. The level is a shell variable now.
+- Form 2: a local decoupling capacitor from vdd to vss_in carried the summing node's supply return into the
+  network's ground (I path 3 dB low and 19 degrees off); a splitter with resistor loads lost 6 dB and added a supply
+  vector; making -x with a second common-source stage gave a 65 degree flip error, because the network's input is
+  capacitive and the second output carried that phase twice; the splitter's pfet load's drain capacitance made xn
+  1.3 dB weaker and 10 degrees off until 0.13 pF balanced it on xp.
+
+**Sign bits can glitch between codes.** The table's sign bits are a 64-to-1 lookup on the code, as the words are, so a
+code step that flips several bits (31 to 32 flips six) passes through other entries while the bits skew, and a sign
+bit can pulse even between two codes of the same sign. No combinational decode removes this function hazard. A
+gate-level estimate from the stock flow (placed, wire loads estimated) bounds the pulse by the host's code skew plus
+3.1 ns at ss, 1.5 ns at tt and 0.9 ns at ff. The sign-select needs a dead time longer than that, or registered sign
+bits; `rtl/phase_table4q.sv` states it in its header. It is listed as pending.
+
 ## Block targets left open
 
 These budgets of the plan are not met by the design. Each entry gives the attempts and why the design stands as it
