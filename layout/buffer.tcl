@@ -71,28 +71,6 @@ proc buf_guard_tie {side x} {
     sky130::via2_draw
 }
 
-# one ring of contacts over tap lines centred on the edges of a box, with metal 1 over it
-proc buf_tap_ring {x1 y1 x2 y2 inside outside} {
-    set lines [list \
-        [list $x1 $y1 $x1 $y2 w] [list $x2 $y1 $x2 $y2 e] \
-        [list $x1 $y1 $x2 $y1 s] [list $x1 $y2 $x2 $y2 n]]
-    foreach line $lines {
-        lassign $line a b c d side
-        # contacts stop 0.3 um short of the corners, as the tap diffusion does
-        if {$side in {w e}} {
-            lay_paint mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
-        } else {
-            lay_paint mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
-        }
-        switch $side {
-            w {lay_paint m1 [expr {$a - $outside}] $b [expr {$a + $inside}] $d}
-            e {lay_paint m1 [expr {$a - $inside}] $b [expr {$a + $outside}] $d}
-            s {lay_paint m1 $a [expr {$b - $outside}] $c [expr {$b + $inside}]}
-            n {lay_paint m1 $a [expr {$b - $inside}] $c [expr {$b + $outside}]}
-        }
-    }
-}
-
 # MIM array of 30 x 30 um units centred at (x, y): bottom plates joined by an m3 sheet, top plates by an m4
 # bar below the array (side -1) or above it (side 1), reached by 20 um stubs from the row nearest the bar
 proc buf_mim_array {cell nx ny x y side bar} {
@@ -153,14 +131,14 @@ proc buf_buffer {} {
     lassign $dnw dx1 dy1 dx2 dy2
     lay_box $dx1 $dy1 $dx2 $dy2
     sky130::deep_nwell_draw
-    buf_tap_ring [expr {$dx1 - 0.03}] [expr {$dy1 - 0.03}] [expr {$dx2 + 0.03}] [expr {$dy2 + 0.03}] 1.2 0.3
+    lay_tap_ring [expr {$dx1 - 0.03}] [expr {$dy1 - 0.03}] [expr {$dx2 + 0.03}] [expr {$dy2 + 0.03}] 1.2 0.3
     set sx1 [expr {$dx1 - 2.0}]
     set sy1 [expr {$dy1 - 2.0}]
     set sx2 [expr {$dx2 + 2.0}]
     set sy2 [expr {$dy2 + 2.0}]
     lay_box $sx1 $sy1 $sx2 $sy2
     sky130::subconn_guard_draw
-    buf_tap_ring $sx1 $sy1 $sx2 $sy2 0.6 0.6
+    lay_tap_ring $sx1 $sy1 $sx2 $sy2 0.6 0.6
     load buffer
 
     # src: both lower bands on one m3 plate that runs into the DC block's bottom plates; M1's guard and

@@ -27,33 +27,11 @@ proc net_label {name layer x1 y1 x2 y2} {
     port make
 }
 
-# one ring of contacts over tap lines centred on the edges of a box, with metal 1 over it
-proc net_tap_ring {x1 y1 x2 y2 inside outside} {
-    set lines [list \
-        [list $x1 $y1 $x1 $y2 w] [list $x2 $y1 $x2 $y2 e] \
-        [list $x1 $y1 $x2 $y1 s] [list $x1 $y2 $x2 $y2 n]]
-    foreach line $lines {
-        lassign $line a b c d side
-        # contacts stop 0.3 um short of the corners, as the tap diffusion does
-        if {$side in {w e}} {
-            lay_paint mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
-        } else {
-            lay_paint mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
-        }
-        switch $side {
-            w {lay_paint m1 [expr {$a - $outside}] $b [expr {$a + $inside}] $d}
-            e {lay_paint m1 [expr {$a - $inside}] $b [expr {$a + $outside}] $d}
-            s {lay_paint m1 $a [expr {$b - $outside}] $c [expr {$b + $inside}]}
-            n {lay_paint m1 $a [expr {$b - $inside}] $c [expr {$b + $outside}]}
-        }
-    }
-}
-
 # deep n-well tied to vss_in by its own ring (m1, then a 3 um m2 bus inside it), substrate ring outside
 proc net_wells {x1 y1 x2 y2} {
     lay_box $x1 $y1 $x2 $y2
     sky130::deep_nwell_draw
-    net_tap_ring [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}] 1.2 0.3
+    lay_tap_ring [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}] 1.2 0.3
 
     foreach {a b c d} [list \
         [expr {$x1 + 0.2}] $y1 [expr {$x1 + 3.2}] $y2 \
@@ -77,7 +55,7 @@ proc net_wells {x1 y1 x2 y2} {
     set sy2 [expr {$y2 + 2.0}]
     lay_box $sx1 $sy1 $sx2 $sy2
     sky130::subconn_guard_draw
-    net_tap_ring $sx1 $sy1 $sx2 $sy2 0.6 0.6
+    lay_tap_ring $sx1 $sy1 $sx2 $sy2 0.6 0.6
 }
 
 # c4 is XC4's side in um; 5 to 14 was drawn DRC clean, and below 4 its plate misses the via2 strap

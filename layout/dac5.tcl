@@ -62,21 +62,6 @@ proc dac_via3 {x y} {
     lay_paint via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# substrate ring on a box: the kit's tap lines centred on its edges, contacts 0.3 um short of the
-# corners as the tap is, and 1.2 um of m1 over each line
-proc dac_substrate_ring {x1 y1 x2 y2} {
-    lay_box $x1 $y1 $x2 $y2
-    sky130::subconn_guard_draw
-    lay_paint mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
-    lay_paint mcon [expr {$x2 - 0.085}] [expr {$y1 + 0.3}] [expr {$x2 + 0.085}] [expr {$y2 - 0.3}]
-    lay_paint mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
-    lay_paint mcon [expr {$x1 + 0.3}] [expr {$y2 - 0.085}] [expr {$x2 - 0.3}] [expr {$y2 + 0.085}]
-    lay_paint m1 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x1 + 0.6}] [expr {$y2 + 0.6}]
-    lay_paint m1 [expr {$x2 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
-    lay_paint m1 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y1 + 0.6}]
-    lay_paint m1 [expr {$x1 - 0.6}] [expr {$y2 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
-}
-
 proc dac_place {cell instance x y} {
     load dac5
     getcell $cell child 0 0 parent ${x}um ${y}um
@@ -339,7 +324,7 @@ proc dac_top {{dir build}} {
 
     # substrate ring, tied to the vss spines at both ends of each
     set x_ring [expr {$x_vss + 1.6}]
-    dac_substrate_ring [expr {-$x_ring}] -4.2 $x_ring $y_ring
+    lay_substrate_ring [expr {-$x_ring}] -4.2 $x_ring $y_ring
     foreach side {-1 1} {
         set x [expr {$side * $x_ring}]
         foreach y [list -2.6 $y_mim] {

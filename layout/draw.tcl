@@ -31,3 +31,32 @@ proc lay_device {device parameters} {
     save $name
     return $name
 }
+
+# one ring of contacts over tap lines centred on the edges of a box, with metal 1 over it
+proc lay_tap_ring {x1 y1 x2 y2 inside outside} {
+    set lines [list \
+        [list $x1 $y1 $x1 $y2 w] [list $x2 $y1 $x2 $y2 e] \
+        [list $x1 $y1 $x2 $y1 s] [list $x1 $y2 $x2 $y2 n]]
+    foreach line $lines {
+        lassign $line a b c d side
+        # contacts stop 0.3 um short of the corners, as the tap diffusion does
+        if {$side in {w e}} {
+            lay_paint mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+        } else {
+            lay_paint mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+        }
+        switch $side {
+            w {lay_paint m1 [expr {$a - $outside}] $b [expr {$a + $inside}] $d}
+            e {lay_paint m1 [expr {$a - $inside}] $b [expr {$a + $outside}] $d}
+            s {lay_paint m1 $a [expr {$b - $outside}] $c [expr {$b + $inside}]}
+            n {lay_paint m1 $a [expr {$b - $inside}] $c [expr {$b + $outside}]}
+        }
+    }
+}
+
+# substrate guard ring on a box, tied by its own contacts and metal 1
+proc lay_substrate_ring {x1 y1 x2 y2} {
+    lay_box $x1 $y1 $x2 $y2
+    sky130::subconn_guard_draw
+    lay_tap_ring $x1 $y1 $x2 $y2 0.6 0.6
+}
