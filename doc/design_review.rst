@@ -607,3 +607,69 @@ signoff/ramvsum.toml states stability --samples 0``):
      - low
      - None.
      - Row ``dac5:steer_w31`` (98.2 to 99.98%); dac5 design bench outside CI.
+
+Review of the sign-select choice
+--------------------------------
+
+One reviewer who had no part in the study read the specification, the plan's section on the four-quadrant version
+and the study with its choice of form 1, and ran copies of the study's decks at tt, ss_hot and ss_cold on schematic
+leaves. Form 1 stays the choice, but its case is weaker than the study said. None of these is mended yet; the
+four-quadrant rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 67
+     - The study's P1dB reference is already compressed: it takes the gain at -20 and -16 dBm, 0.07 to 0.17 dB into
+       compression. Against the gain at -30 dBm, state 23 at tt gives -8.00 dBm, not -7.63, and states 53, 8 and 38
+       -7.93, -6.76 and -6.37 dBm. The worst-of-four row has no margin.
+     - high
+     - The four-quadrant P1dB bench takes its reference at -30 dBm or from .ac, as the 90-degree bench checks it
+       against .ac.
+     - Not built: the four-quadrant ``p1db`` bench.
+   * - 68
+     - No tried variant of form 1 closes NF at ss_hot with margin and holds P1dB at tt within 13 mA. Driving the
+       follower from both drains gives 15.91 dB at ss_hot but raises S21 4.8 dB, and P1dB at tt falls to -9.35 dBm.
+     - high
+     - Open: the output stage is planned again with NF at ss_hot and P1dB at tt judged together, both drains used and
+       its gain held near today's; if it cannot close, the row stays open with its figure.
+     - Not built: ``states`` and ``p1db`` of ``ramvsum4q.toml``.
+   * - 69
+     - A quieter tail has no headroom: at ss_hot and 1.71 V the tail device has 0.337 V against a Vdsat of 0.179 V,
+       and halving its gm needs about 0.36 V.
+     - medium
+     - That branch of the study's next steps is dropped; both drains cancel the tail's noise instead.
+     - Reviewer's operating points at ss_hot and ss_cold.
+   * - 70
+     - out4q draws 13.3 mA at tt against its 13 mA budget (47.5 mW in all, under the 50 mW row).
+     - medium
+     - Trim the follower by 0.3 mA when out4q is designed again.
+     - Not built: ``power`` of ``ramvsum4q.toml``.
+   * - 71
+     - |Hn/Hp| is +1.58 dB at tt and +1.73 dB at ss_hot against 1 dB, from the single-ended output and the tail's low
+       impedance; the Hn states then run 1.7 dB under their full scale.
+     - medium
+     - Both drains: +0.43 dB at tt, +0.45 dB at ss_hot.
+     - Not built: an Hn/Hp injection at every corner.
+   * - 72
+     - A quadrant change swaps the two loads' DC levels by 0.51 V at ss_hot, and the AC coupling recovers with 9.7 ns;
+       0.1 degree takes about 3.8 time constants, 37 ns of the 50 ns budget before the DAC's own settling.
+     - medium
+     - Halve the coupling resistors (about 5 ns, high-pass corner near 35 MHz).
+     - Not built: a transient stepping state 8 to 38 at ss_hot, and the 60-code ``tran``.
+   * - 73
+     - The study quoted 51.7 mW for form 2, but 25.6 mA at 1.8 V is 46.1 mW, so form 2 does not miss power.
+     - low
+     - None needed: form 2's P1dB miss of 3 to 5 dB decides the choice alone. The record is corrected.
+     - ``doc/failures.md``, "Sign-select study".
+
+The reviewer found the choice sound on the figures, the NF measurement sound (source share at 290 K from the same
+gain, source and load noiseless, device shares summing to one), the pair's and the follower's headroom at 1.71 V,
+S22 of form 1 (-11.0 dB at ff_cold, state 8) and no sharp resonance from sum_p to rfout up to 20 GHz (not a
+stability proof).

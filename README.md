@@ -403,10 +403,11 @@ sign-select stage must ride through.
 
 The sign-select stage was chosen by a study at tt and ss_hot on schematic leaves (`benches/study/form1_run.sh CORNER`
 and `form2_run.sh CORNER`, results in `doc/failures.md`, "Sign-select study"). Two summing loads with an AC-coupled
-source-coupled output stage (form 1) hold P1dB (-7.63 dBm at tt, worst of states 8, 23, 38 and 53), power (47.5 mW)
-and S11, and miss NF (16.24 dB at tt, 17.72 dB at ss_hot, state 8) and the 1 dB balance of the two paths (+1.58 dB).
-The sign chosen at the network's input (form 2) misses P1dB by 3 to 5 dB and power. Form 1 is the one to build; its
-NF is the open problem, and its output stage's tail noise is the largest term.
+source-coupled output stage (form 1) hold power (47.5 mW) and S11, reach P1dB only on the limit (-8.00 dBm at tt,
+state 23, against the gain at -30 dBm), and miss NF (16.24 dB at tt, 17.72 dB at ss_hot, state 8) and the 1 dB balance
+of the two paths (+1.58 dB). The sign chosen at the network's input (form 2) misses P1dB by 3 to 5 dB. Form 1 is the
+one to build; its output stage is still open, because the variant that cancels its tail noise (both drains used) costs
+P1dB (`doc/design_review.rst`, rows 67 to 73).
 
 ## Layout of the repository
 

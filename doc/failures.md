@@ -299,11 +299,11 @@ the 90-degree state 8 pair routed per quadrant). `benches/study/form1_run.sh COR
 | figure | form 1, tt | form 1, ss_hot | form 2, tt | form 2, ss_hot |
 |---|---|---|---|---|
 | NF, states 8 / 23 / 38 / 53 (dB) | 16.24 / 14.62 / 15.26 / 13.65 | 17.72 / 15.62 / 16.63 / 14.12 | 13.52 / 13.46 / 14.69 / 14.49 | 15.55 / 14.99 / 16.16 / 17.15 |
-| input P1dB, worst state (dBm) | -7.63 (state 23) | about -8.3 (state 23, interpolated) | -12.58 (state 53) | -13.15 (state 53) |
+| input P1dB, worst state (dBm) | -7.63 (state 23; -8.00 against the gain at -30 dBm) | about -8.3 (state 23, interpolated) | -12.58 (state 53) | -13.15 (state 53) |
 | gain, least state (dB) | -1.98 | -2.45 | -2.04 | -4.73 |
 | S11, worst (dB) | -19.7 | -18.7 | -17.5 | -20.9 |
 | Hn against Hp, or flip errors | +1.58 dB, 2.2 deg | +1.73 dB, 3.5 deg | I -11.3 deg, Q 0.0 deg | I -14.8 deg, Q -6.7 deg |
-| supply | 47.5 mW (out4q 13.3 mA) | 43.7 mW | 44.0 mW plus 4.3 mA | about 4.1 mA more |
+| supply | 47.5 mW (out4q 13.3 mA) | 43.7 mW | 46.1 mW (25.6 mA) | 24.5 mA |
 
 Form 1 is two summing loads (vga3 with a third steering device, a second load without decoupling) and out4q: both
 inputs AC-coupled (1.05 pF, 8.8 kohm, 9.7 ns) to a source-coupled pair at 2.3 mA a side, one drain into the
@@ -314,10 +314,11 @@ common-mode gain; raising the pair's common mode so the tail stays saturated too
 Form 2 chooses the sign at the network's input: a degenerated common-source stage into a single-device phase splitter
 and eight switches that feed each branch +x or -x, the other polarity into a dummy of that branch, with the 90-degree
 core and buffer. Its P1dB is 3 to 5 dB short because each splitter output must swing 0.2 to 0.25 V peak into a whole
-network's load at -8 dBm, which 1.8 V does not give the splitter (6 mA reached only -10.2 dBm), and its extra current
-takes the supply over 50 mW. Form 1 is kept: it holds P1dB, power and S11 and misses NF (by 0.24 dB at tt, 1.72 dB at
-ss_hot) and the |Hn/Hp| budget. The next steps for it are a quieter tail (longer L at the same current) or the
-follower driven from both drains so that the tail's noise cancels. The sign-change settling was not run for either
+network's load at -8 dBm, which 1.8 V does not give the splitter (6 mA reached only -10.2 dBm). Form 1 is kept: it
+holds power and S11, reaches P1dB only on the limit (the study's -7.63 dBm is -8.00 dBm against the gain at -30 dBm,
+design review row 67), and misses NF (by 0.24 dB at tt, 1.72 dB at ss_hot) and the |Hn/Hp| budget. A quieter tail has
+no headroom at 1.71 V; driving the follower from both drains cancels the tail's noise (15.91 dB at ss_hot) but costs
+P1dB (-9.35 dBm at tt), so the output stage is still open (design review rows 67 to 72). The sign-change settling was not run for either
 form. Failures met in the study:
 
 - Form 1's first wire estimates summed each extracted capacitor of the 90-degree core at both of its terminals, so
