@@ -673,3 +673,21 @@ The reviewer found the choice sound on the figures, the NF measurement sound (so
 gain, source and load noiseless, device shares summing to one), the pair's and the follower's headroom at 1.71 V,
 S22 of form 1 (-11.0 dB at ff_cold, state 8) and no sharp resonance from sum_p to rfout up to 20 GHz (not a
 stability proof).
+
+Use of the phase table
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 74
+     - A table searched at 27 C, 1.8 V and held fails the RMS phase error row at ss_cold.
+     - high
+     - README and datasheet: search again when temperature or supply moves.
+     - None: every bench searches at its corner.

@@ -299,6 +299,11 @@ def write(out=print):
         text.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C | {passives} |")
     text += [
         "",
+        "A table is searched for one temperature, supply and pair of reference currents, and is not shown to hold the",
+        "rows elsewhere. A table searched at 27 C and 1.8 V and kept fails the RMS phase error row at the slow corner",
+        "with high passives at -40 C and 1.71 V, so the host must search and write the table again when the temperature",
+        "or the supply moves.",
+        "",
         "## Input coil",
         "",
         f"The input needs one off-chip series coil of {L_COIL * 1e9:g} nH (Q about {Q_COIL:g} at 2.3 GHz) from the",
@@ -340,7 +345,7 @@ def write(out=print):
         "![states](datasheet_states.png)",
         "",
         "Phase error and gain of the 16 confirmed states with every cell extracted, at each corner, the table searched at",
-        "that corner.",
+        "that corner with ibias and idac each beside 1 Mohm from the supply, as in every whole-circuit bench.",
         "",
         "| state | " + " | ".join(f"{corner} wi, wq" for corner in CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),

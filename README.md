@@ -242,6 +242,11 @@ judged at ...`). The model's table, searched over every pair, often wins, becaus
 one word either side of its superposition pick. At ff_cold that took the RMS amplitude error from 0.206 dB (over the
 0.2 dB stretch row) to 0.083 dB. A mismatch sample has no model, so its table is always the whole-circuit search's.
 
+A table is searched for one temperature, supply and pair of reference currents, and is not shown to hold the rows
+elsewhere. A table searched at 27 C and 1.8 V and kept fails the RMS phase error row at the slow corner with high
+passives at -40 C and 1.71 V, so the host must search and write the table again when the temperature or the supply
+moves.
+
 ## The behavioural model
 
 `ramvsum/model.py` builds each word pair's S21 at 2.3 GHz from block runs at the same corner, and `ramvsum/ports.py`

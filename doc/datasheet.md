@@ -52,6 +52,11 @@ process corners below. The corners are:
 | ff_cold | ff | 1.89 V | -40 C | low |
 | ss_hot_lowrc | ss | 1.71 V | 85 C | low |
 
+A table is searched for one temperature, supply and pair of reference currents, and is not shown to hold the
+rows elsewhere. A table searched at 27 C and 1.8 V and kept fails the RMS phase error row at the slow corner
+with high passives at -40 C and 1.71 V, so the host must search and write the table again when the temperature
+or the supply moves.
+
 ## Input coil
 
 The input needs one off-chip series coil of 5.5 nH (Q about 10 at 2.3 GHz) from the
@@ -125,7 +130,7 @@ Stretch rows, which gate nothing:
 ![states](datasheet_states.png)
 
 Phase error and gain of the 16 confirmed states with every cell extracted, at each corner, the table searched at
-that corner.
+that corner with ibias and idac each beside 1 Mohm from the supply, as in every whole-circuit bench.
 
 | state | tt wi, wq | ss_cold wi, wq | ss_hot wi, wq | ff_cold wi, wq | ss_hot_lowrc wi, wq |
 |---|---|---|---|---|---|
