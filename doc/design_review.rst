@@ -690,4 +690,4 @@ Use of the phase table
      - A table searched at 27 C, 1.8 V and held fails the RMS phase error row at ss_cold.
      - high
      - README and datasheet: search again when temperature or supply moves.
-     - None: every bench searches at its corner.
+     - No bench; the case was run outside the project.

@@ -11,7 +11,7 @@ import tomllib
 from pathlib import Path
 
 from ramvsum import touchstone
-from ramvsum.bench import L_COIL, Q_COIL, ROOT
+from ramvsum.bench import L_COIL, Q_COIL, R_REFERENCE, ROOT
 from ramvsum.crossings import commit
 from ramvsum.measure import MeasurementError
 
@@ -345,7 +345,8 @@ def write(out=print):
         "![states](datasheet_states.png)",
         "",
         "Phase error and gain of the 16 confirmed states with every cell extracted, at each corner, the table searched at",
-        "that corner with ibias and idac each beside 1 Mohm from the supply, as in every whole-circuit bench.",
+        f"that corner with ibias and idac each beside {R_REFERENCE / 1e6:g} Mohm from the supply, as in every"
+        " whole-circuit bench.",
         "",
         "| state | " + " | ".join(f"{corner} wi, wq" for corner in CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),
